@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit benches, read from the waveforms that each deck writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+RELEASE_LEVEL = 0.5  # rst_n above vdd/2 counts as released
+POWERUP_START_V = 0.6  # the specification's power-up row starts here
+
+
+class MeasureError(Exception):
+    pass
+
+
+# INPUT FILES
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing waveform {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(header) < 2 or header[0] != "time":
+        raise MeasureError(f"{path}: no time column in the header")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a sample is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def read_events(path):
+    """Lines 'name = value [value ...]' that a deck echoes; repeated names collect."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing event file {path}")
+    events = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, equals, rest = line.partition("=")
+            try:
+                values = [float(field) for field in rest.split()]
+            except ValueError:
+                values = []
+            if not equals or not name.strip() or not values:
+                raise MeasureError(f"{path}:{number}: not 'name = number'")
+            events.setdefault(name.strip(), []).append(values)
+    return events
+
+
+def event(events, name):
+    if name not in events:
+        raise MeasureError(f"event {name} is missing")
+    return events[name][0][0]
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"waveform has no column {name}")
+    return wave[name]
+
+
+# SIGNAL PRIMITIVES
+
+def interpolate(time, values, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"time {at:g} s is outside the waveform")
+    return float(np.interp(at, time, values))
+
+
+def logic_edges(time, signal, supply, low=RELEASE_LEVEL, high=RELEASE_LEVEL, min_supply=0.0):
+    """Edges of signal/supply with a hysteresis band; each is (time, rising).
+
+    Samples where the supply is below min_supply neither make nor break an edge.
+    """
+    ratio = np.divide(signal, supply, out=np.zeros_like(signal), where=supply > 1e-3)
+    valid = supply >= max(min_supply, 1e-3)
+    edges = []
+    state = None
+    for index in range(len(time)):
+        if not valid[index]:
+            continue
+        value = ratio[index]
+        if state is None:
+            state = value > high
+            previous = index
+            continue
+        if not state and value > high:
+            edges.append((_crossing_time(time, ratio, previous, index, high), True))
+            state = True
+        elif state and value < low:
+            edges.append((_crossing_time(time, ratio, previous, index, low), False))
+            state = False
+        previous = index
+    return edges
+
+
+def _crossing_time(time, ratio, before, after, level):
+    span = ratio[after] - ratio[before]
+    if span == 0:
+        return float(time[after])
+    share = min(max((level - ratio[before]) / span, 0.0), 1.0)
+    return float(time[before] + share * (time[after] - time[before]))
+
+
+def first_crossing(time, values, level, rising, after=None):
+    start = 0 if after is None else int(np.searchsorted(time, after))
+    for index in range(max(start, 1), len(time)):
+        below, above = values[index - 1], values[index]
+        if rising and below < level <= above or not rising and below > level >= above:
+            share = (level - below) / (above - below)
+            return float(time[index - 1] + share * (time[index] - time[index - 1]))
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+
+def is_released(time, rst_n, vdd, at):
+    return interpolate(time, rst_n, at) > RELEASE_LEVEL * interpolate(time, vdd, at)
+
+
+def edges_between(edges, start, end, rising):
+    return [when for when, up in edges if up == rising and start <= when <= end]
+
+
+def mean_between(time, values, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s is outside the waveform")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    samples = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (end - start))
+
+
+# FIGURES
+
+def trip_thresholds(wave, start, turn, end):
+    """Supply at the first assert on the falling leg and the first release on the rising leg."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    if not is_released(time, rst_n, vdd, start):
+        raise MeasureError("rst_n is not released when the falling leg starts")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    asserts = edges_between(edges, start, turn, rising=False)
+    if not asserts:
+        raise MeasureError("rst_n never asserts on the falling leg")
+    releases = edges_between(edges, turn, end, rising=True)
+    if not releases:
+        raise MeasureError("rst_n never releases on the rising leg")
+    falling = interpolate(time, vdd, asserts[0])
+    rising = interpolate(time, vdd, releases[0])
+    return falling, rising
+
+
+def trip(wave, events):
+    falling, rising = trip_thresholds(
+        wave, event(events, "t_fall"), event(events, "t_turn"), event(events, "t_end"))
+    return {"falling_v": falling, "rising_v": rising, "hysteresis_mv": 1e3 * (rising - falling)}
+
+
+def first_release_after_start(wave, end):
+    """Supply at the first release once vdd has passed 0.6 V; already high there counts as 0.6 V."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
+    if is_released(time, rst_n, vdd, start):
+        return interpolate(time, vdd, start)
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    releases = edges_between(edges, start, end, rising=True)
+    if not releases:
+        raise MeasureError("rst_n never releases during the power-up")
+    return interpolate(time, vdd, releases[0])
+
+
+def powerup(wave, events):
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    release = first_release_after_start(wave, event(events, "t_ramp_end"))
+    window_start, window_end = event(events, "t_window"), event(events, "t_window_end")
+    if is_released(time, rst_n, vdd, window_start):
+        raise MeasureError("rst_n is not asserted when the slow window starts")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    releases = edges_between(edges, window_start, window_end, rising=True)
+    if not releases:
+        raise MeasureError("rst_n never releases in the slow window")
+    rising = interpolate(time, vdd, releases[0])
+    return {"release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
+
+
+def powerup_mid(wave, events):
+    """Releases while the supply rests between the thresholds that the same deck measured."""
+    falling, rising = event(events, "falling_v"), event(events, "rising_v")
+    level = event(events, "v_mid")
+    if not falling < level < rising:
+        raise MeasureError(f"plateau {level:g} V is not between {falling:g} and {rising:g} V")
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
+    end = event(events, "t_end")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    count = len(edges_between(edges, start, end, rising=True))
+    if is_released(time, rst_n, vdd, start):
+        count += 1
+    return {"releases": count, "v_mid": level}
+
+
+def detect(wave, events):
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    step = event(events, "t_step")
+    if not is_released(time, rst_n, vdd, step):
+        raise MeasureError("rst_n is not released before the supply step")
+    edges = logic_edges(time, rst_n, vdd, min_supply=0.3)
+    asserts = edges_between(edges, step, time[-1], rising=False)
+    if not asserts:
+        raise MeasureError("rst_n never asserts after the supply step")
+    return {"delay_us": 1e6 * (asserts[0] - step)}
+
+
+def wakeup(wave, events):
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+
+    # release at vdd
+    start, end = event(events, "t_wake"), event(events, "t_wake_end")
+    if is_released(time, rst_n, vdd, start):
+        raise MeasureError("rst_n is released during power-down")
+    releases = edges_between(edges, start, end, rising=True)
+    if not releases:
+        raise MeasureError("rst_n never releases after power-down at vdd")
+    withdrawn = len(edges_between(edges, releases[0], end, rising=False))
+
+    # release at 0.9 V
+    low_start, low_end = event(events, "t_wake_low"), event(events, "t_wake_low_end")
+    wrong = len(edges_between(edges, low_start, low_end, rising=True))
+    if is_released(time, rst_n, vdd, low_start):
+        wrong += 1
+    return {"valid_us": 1e6 * (releases[0] - start), "wrong_releases": withdrawn + wrong}
+
+
+def idd(wave, events):
+    time, current = wave["time"], column(wave, "idd")
+    active = mean_between(time, current, event(events, "t_active"), event(events, "t_active_end"))
+    down = mean_between(time, current, event(events, "t_pd"), event(events, "t_pd_end"))
+    return {"active_na": 1e9 * active, "pd_na": 1e9 * down}
+
+
+def function(wave, events):
+    """Wrong reset states in the windows the deck lists as 'window = start end level'."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    windows = events.get("window")
+    if not windows:
+        raise MeasureError("the deck lists no windows")
+    errors = 0
+    for values in windows:
+        if len(values) != 3 or values[2] not in (0.0, 1.0) or not values[0] < values[1]:
+            raise MeasureError(f"window {values} is not 'start end 0|1'")
+        start, end, level = values
+        if not time[0] <= start < end <= time[-1]:
+            raise MeasureError(f"window {start:g} to {end:g} s is outside the waveform")
+        inside = (time >= start) & (time <= end) & (vdd >= POWERUP_START_V)
+        high = rst_n[inside] > RELEASE_LEVEL * vdd[inside]
+        if np.any(high != bool(level)):
+            errors += 1
+    return {"errors": errors}
+
+
+def reset_events(wave):
+    """Each rst_n edge once vdd is above 0.6 V, as (time, rising, vdd)."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    return [(when, rising, interpolate(time, vdd, when)) for when, rising in edges]
+
+
+def cmp_stability(wave, events):
+    """Comparator edges beyond one for each crossing the ramp makes."""
+    time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(xramis.cmp)")
+    start, end = event(events, "t_fall"), event(events, "t_end")
+    crossings = int(event(events, "crossings"))
+    edges = logic_edges(time, output, vdd, low=0.3, high=0.7, min_supply=POWERUP_START_V)
+    inside = [when for when, _ in edges if start <= when <= end]
+    return {"edges": len(inside), "extra_edges": len(inside) - crossings}
+
+
+FIGURES = {
+    "trip": trip,
+    "powerup": powerup,
+    "powerup_mid": powerup_mid,
+    "detect": detect,
+    "wakeup": wakeup,
+    "idd": idd,
+    "function": function,
+    "cmp_stability": cmp_stability,
+}
+
+
+def measure(kind, folder):
+    if kind not in FIGURES:
+        raise MeasureError(f"unknown figure set {kind}")
+    wave = read_wave(os.path.join(folder, "wave.txt"))
+    events = read_events(os.path.join(folder, "events.txt"))
+    return FIGURES[kind](wave, events)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: measure.py KIND  (reads wave.txt and events.txt in $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(argv[1], folder)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"measure: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    if argv[1] == "function":
+        for when, rising, level in reset_events(read_wave(os.path.join(folder, "wave.txt"))):
+            print(f"# rst_n {'released' if rising else 'asserted'} at {1e3 * when:.4f} ms, vdd {level:.4f} V")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,40 @@
+RAMIS power-up that stops between the falling and rising thresholds
+
+.include cells/ramis.spice
+.include benches/fixture.inc
+
+* STIMULUS
+* The first run measures both thresholds on a 0.2 V/ms triangle. The second powers up in 100 us to
+* the midpoint and rests there for 2 ms, where reset must stay asserted.
+.param t_ramp=100u t_fall=1.5m rate=200 v_low=0.9 v_top={vdd} t_rest=2m
+.param t_turn={t_fall + (v_top - v_low)/rate}
+.param t_end={t_turn + (v_top - v_low)/rate}
+.csparam t_fall={t_fall}
+.csparam t_turn={t_turn}
+.csparam t_end={t_end}
+.csparam t_rest={t_ramp + t_rest}
+vsup supply 0 pwl(0 0 {t_ramp} {v_top} {t_fall} {v_top} {t_turn} {v_low} {t_end} {v_top})
+vpd pd_drive 0 0
+
+.control
+save v(vdd) v(rst_n)
+tran 2u $&t_end 0 2u
+meas tran falling_v find v(vdd) when v(rst_n)=0.5 fall=1 from=$&t_fall
+meas tran rising_v find v(vdd) when v(rst_n)=0.5 rise=1 from=$&t_turn
+let middle = (falling_v + rising_v)/2
+echo "falling_v = $&falling_v" > events.txt
+echo "rising_v = $&rising_v" >> events.txt
+echo "v_mid = $&middle" >> events.txt
+echo "t_end = $&t_rest" >> events.txt
+
+* second run, with the triangle moved out of the window
+alterparam v_top = $&middle
+alterparam t_fall = 1
+reset
+tran 2u $&t_rest 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(vdd) v(rst_n)
+.endc
+
+.end

@@ -1,0 +1,122 @@
+.subckt ramis_out vdd vss pd pbias cmp ok rst_n
+* LOW-SUPPLY HOLD
+* Three PMOS diodes carry the zero-VGS leakage of xhsink, so the sense node rises at about
+* 3 Vsg(PMOS) set at an NMOS off current. Process and temperature shifts of the two device
+* types partly cancel, which keeps the release within 0.65 to 0.86 V over corners and 0 to 70 C.
+* 1u/4u: the diode stack, one Vsg of about 0.25 V each at 1 nA
+xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhd2 hd1 hd2 hd2 hd1 sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhd3 hd2 hsense hsense hd2 sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.7u/1u: zero-VGS sink; a wider sink raises the release voltage
+xhsink hsense vss vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+
+* Supply the first inverter from hd1 to avoid a crowbar current, as the sense node only
+* reaches vdd less the stack.
+* 0.15u/10u: four in series, weak pull-up on a slow node
+xhi1 vdd hsense hi1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhi2 hi1 hsense hi2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhi4 hi2 hsense hi3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhi5 hi3 hsense holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/2u: long for the slow sense node
+xhi3 holdx hsense vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Assert the hold at a fast power-up as well. The stack capacitance would drag hsense up
+* with the edge, so hsense is loaded and holdx is lifted with the supply.
+* 30 fF each: the hold then covers a 1 us power-up edge at tt and at ss, 0 C
+xhcap hsense vss cap_cmim w=4.5u l=4.5u
+xhup vdd holdx cap_cmim w=4.5u l=4.5u
+
+* full-swing hold
+* 0.15u/2u: long, holdx moves with the supply
+xhb1 holdb holdx vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhb2 holdb holdx vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.5u: drives the timer resets and the rst_n pull-down gate
+xhh1 hold holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhh2 hold holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* WAKE-UP TIMER
+* reset = pd or hold
+* 0.3u/0.5u: small logic, L against leakage
+xwn1 wresetb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwn2 wresetb hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwp1 wr1 pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwp2 wresetb hold wr1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwr1 wreset wresetb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* 1u/4u: the unit bias source, about 10 nA at tt
+xwsrc wcap pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.3u/1u: discharges the capacitor in tens of ns, and leaks little against 7 nA
+xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 216 fF: 11.3 us at tt, 12.2 us at ss, 0 C, 12.5 us at ff, 70 C
+xwcap wcap vss cap_cmim w=12u l=12u
+
+* 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
+xwi1 wdn wcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xwi2 wdn wcap vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.5u: small logic
+xwd1 wdone wdn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwd2 wdone wdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* READY TIMER
+* A copy of one M3 unit leaks at zero VGS with its source at vss, and a PMOS mirror charges the
+* capacitor with that current up to vdd. The timer then follows the reference's own leakage at
+* every corner without the body effect that stalls a source-tied copy near mid-supply.
+* 10u/2u: one unit of the reference's M3
+xrleak rmir vss vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 1u/4u: mirror diode and output, long for matching at leakage currents
+xrmd rmir rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrmo rcap rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.3u/1u: reset by the hold only; leaks far less than the mirror output
+xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 30 fF plus the detector gates: about 30 us at tt and 0.5 ms at ss, 0 C
+xrcap rcap vss cap_cmim w=4.5u l=4.5u
+
+* 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
+xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xri2 rdn rcap vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* rdone = not (rdn or hold)
+* 0.3u/0.5u: small logic
+xrd1 rd1 hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd3 rdone rdn rd1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd2 rdone rdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd4 rdone hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* SCHMITT TRIGGER
+* 0.15u/2u: long stacks, cmp can move slowly
+xsp1 sp cmp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsp2 sx cmp sp vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsn2 sx cmp sn vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsn1 sn cmp vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/1u: feedback, sets the hysteresis
+xspf sp sx vss vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsnf sn sx vdd vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.5u: small logic
+xso1 okraw sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xso2 okraw sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* OK GATING
+* okn = not (okraw and wdone and rdone and holdb)
+* 0.3u/0.5u: small logic, L against leakage
+xa1 okn okraw na1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa2 na1 wdone na2 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa3 na2 rdone na3 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa4 na3 holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa5 okn okraw vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa6 okn wdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa7 okn rdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa8 okn holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.5u: drives the hysteresis switch gate in the divider
+xok1 ok okn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xok2 ok okn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* RESET DRIVER
+* rst_n = not (okn or hold); the hold NMOS is the low-supply pull-down
+* 1u/0.13u: two in series still charge 1 pF well within 1 us at 0.85 V, ss
+xdp1 dr1 okn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp2 rst_n hold dr1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1u/0.13u: discharges 1 pF in about 30 ns, and holds rst_n low on a rising supply from 0.4 V
+xdn1 rst_n okn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn2 rst_n hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends ramis_out

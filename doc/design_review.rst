@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and were given only the requirements and the
+plan. They worked concrete cases by hand and ran no simulation, so each severity below is theirs and
+each figure in the cases is an estimate. A second reading of the plan and the specification added
+cases S1 to S3. Every case is covered by a bench of ``signoff/ramis.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The length term of the nmos barrier is cornered, so the threshold difference of a short and a long
+       device moves by tens of mV at ss and ff. At a divider ratio of 0.1 the trip point lands far outside
+       1.00 V ±70 mV at ss_cold and ff_hot.
+     - serious
+     - A device sweep over L and W at three corners and three temperatures comes first. M1 and M2 are
+       chosen by corner spread, at a reference near 200 mV.
+     - ``make vth-sweep``, falling_threshold at 3 × 3 conditions
+   * - R2
+     - At ss_cold the zero-VGS leakage is 0.2 to 1 nA, so on a 100 us ramp the reference is still near
+       0 V when the hold lets go and reset releases 100 to 250 mV early.
+     - serious
+     - A start-up device charges the gate node while vref is low. A ready timer, a copy of M3 into a
+       capacitor that only the hold resets, gates reset.
+     - powerup_100us, reference_startup
+   * - R3
+     - Hysteresis from a cross-coupled load ratio spreads with the load devices' mismatch (σ of about
+       8.5 mV at the supply) and drifts with temperature, so the 20 to 50 mV window fails in mismatch.
+     - serious
+     - Hysteresis comes from a switched rhigh segment of the divider, driven by the squared comparator
+       output.
+     - hysteresis, hysteresis_mismatch
+   * - R4
+     - With offset-sized loads the first stage takes 5 to 18 us to swing at ss_cold on 13.7 nA of tail
+       and 13 mV of overdrive.
+     - serious
+     - A reference near 200 mV doubles the overdrive through a divider ratio near 0.2. The comparator
+       may take up to 120 nA.
+     - fast_detection, wakeup_time
+   * - R5
+     - After power-down the second stage drives ``out`` high before the first stage has decided, and the
+       wake-up timer ends first, so reset releases and is withdrawn.
+     - serious
+     - In power-down every comparator node is held in the "supply low" state, so after release the
+       output leaves it only by a decision.
+     - wakeup_held
+   * - R6
+     - A reset that is already high at 0.6 V and a release at 0.9 V that stays released would both pass the
+       first figures.
+     - serious
+     - Reset above vdd/2 at the 0.6 V crossing counts as a release there. The wake-up figure counts any
+       release at 0.9 V and every withdrawn release at vdd. Each figure has tests with known answers.
+     - powerup_100us, powerup_10ms, wakeup_held, ``tests/test_measure.py``
+   * - R7
+     - A full swing on an input device's drain kicks vref and vdiv by 5 to 8 mV through Cgd, more than
+       the hysteresis step, and vref recovers in up to 35 us, so the output can chatter.
+     - moderate
+     - The input pair's drains are held at low swing by a cascode on the mirror side.
+     - comparator_stability, driven by the real divider and reference
+   * - R8
+     - Timed from the end or the start of a 10 ms ramp the bias start-up figure is either trivial or
+       impossible.
+     - moderate
+     - The figure is the longer of pd release to 10 % of final and vdd passing 0.85 V to 10 % of final.
+     - bias_startup
+   * - R9
+     - Kind models alone would judge a drawn core on its schematic and never run DRC or LVS.
+     - moderate
+     - Each drawn block gets its layout key and a configuration of kind analog.
+     - layout-core, listed as pending
+   * - R10
+     - Measuring the rising threshold of the 10 ms power-up with a 40 ms ramp is too long for CI.
+     - moderate
+     - The slow ramp crosses only 0.94 to 1.13 V, about 6 ms.
+     - powerup_10ms
+   * - R11
+     - At ff_hot the leakage current is 20 to 90 times the typical one, so M1 and M2 leave weak
+       inversion and the reference loses its temperature compensation.
+     - moderate
+     - M1 and M2 are sized for an inversion coefficient below 0.1 at the ff_hot current.
+     - falling_threshold at 70 C at every corner
+   * - S1
+     - After a dip to 0.3 V at typical and 70 C the bias and comparator have died, but only pd reset the
+       wake-up timer, so reset could release near 0.9 V while they restart.
+     - serious
+     - The low-supply hold resets the wake-up timer as well as pd. The function bench has a 50 us dip to
+       0.3 V with a 100 us recovery.
+     - function_typical, function_corners, function_hot_dip
+   * - S2
+     - In a long power-down the first-stage output, pulled to vdd, back-feeds the input pair and charges
+       its source and well, which kicks vref by about 100 mV at release. A short pd pulse in a bench hides
+       it.
+     - serious
+     - The cascode between the pair and the first-stage output is off in power-down, so the pair does not
+       see the pulled-up node. The wake-up bench holds pd for 1.1 ms before each release.
+     - wakeup_held
+   * - S3
+     - On a power-up that stops between the thresholds, ``ok`` can go high while vref is still settling,
+       shorting the hysteresis segment. Reset then releases below the rising threshold.
+     - serious
+     - ``ok``, and with it the hysteresis switch, is held low until both timers have ended.
+     - powerup_between_thresholds

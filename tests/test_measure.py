@@ -1,0 +1,306 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# SYNTHETIC WAVEFORMS
+
+def write(folder, columns, events):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(folder / "wave.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    with open(folder / "events.txt", "w") as handle:
+        for name, value in events:
+            handle.write(f"{name} = {value}\n")
+
+
+def comparator_reset(vdd, falling, rising, start_high=True):
+    """rst_n of an ideal detector with the given thresholds, sample by sample."""
+    state = start_high
+    out = np.zeros_like(vdd)
+    for index, level in enumerate(vdd):
+        if state and level < falling:
+            state = False
+        elif not state and level > rising:
+            state = True
+        out[index] = level if state else 0.0
+    return out
+
+
+def triangle(top=1.2, bottom=0.9, rate=100.0, points=6001):
+    half = (top - bottom) / rate
+    time = np.linspace(0, 2 * half, points)
+    vdd = np.where(time < half, top - rate * time, bottom + rate * (time - half))
+    return time, vdd, half
+
+
+# TRIP
+
+def test_trip_known_thresholds(tmp_path):
+    time, vdd, half = triangle()
+    rst_n = comparator_reset(vdd, 1.000, 1.035)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)])
+    figures = measure.measure("trip", tmp_path)
+    assert figures["falling_v"] == pytest.approx(1.000, abs=1e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(35, abs=1.0)
+
+
+def test_trip_hysteresis_sign_follows_order(tmp_path):
+    time, vdd, half = triangle()
+    # a detector that releases below where it asserted gives a negative figure
+    rst_n = np.where((time < half) & (vdd < 1.02) | (time >= half) & (vdd < 0.99), 0.0, vdd)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)])
+    figures = measure.measure("trip", tmp_path)
+    assert figures["falling_v"] == pytest.approx(1.02, abs=1e-3)
+    assert figures["hysteresis_mv"] == pytest.approx(-30, abs=1.0)
+
+
+def test_trip_takes_first_assert(tmp_path):
+    time, vdd, half = triangle()
+    rst_n = comparator_reset(vdd, 0.95, 1.0)
+    glitch = (vdd > 1.10) & (vdd < 1.11) & (time < half)
+    rst_n[glitch] = 0.0
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)])
+    assert measure.measure("trip", tmp_path)["falling_v"] == pytest.approx(1.11, abs=1e-3)
+
+
+def test_trip_never_asserts_fails(tmp_path):
+    time, vdd, half = triangle()
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": vdd},
+          [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)])
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+# POWER-UP
+
+def powerup_wave(release_at, high_at_start=False):
+    time = np.linspace(0, 3e-3, 30001)
+    ramp = np.clip(time / 100e-6, 0, 1) * 1.2
+    slow = np.interp(time, [0, 1.0e-3, 1.1e-3, 1.5e-3, 3e-3], [0, 1.2, 0.95, 0.95, 1.10])
+    vdd = np.where(time < 1.0e-3, ramp, slow)
+    rst_n = np.zeros_like(time)
+    first = (time < 1.0e-3) & ((vdd >= release_at) | (time > 100e-6))
+    rst_n[first] = vdd[first]
+    if high_at_start:
+        rst_n[(time < 1.0e-3) & (vdd < 0.62)] = vdd[(time < 1.0e-3) & (vdd < 0.62)]
+        rst_n[(time < 1.0e-3) & (vdd >= 0.62) & (vdd < release_at) & (time < 100e-6)] = 0.0
+    second = (time > 1.5e-3) & (vdd > 1.040)
+    rst_n[second] = vdd[second]
+    return time, vdd, rst_n
+
+
+def test_powerup_margin_known_answer(tmp_path):
+    time, vdd, rst_n = powerup_wave(1.100)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_ramp_end", 1.0e-3), ("t_window", 1.4e-3), ("t_window_end", 3e-3)])
+    figures = measure.measure("powerup", tmp_path)
+    assert figures["rising_v"] == pytest.approx(1.040, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(60, abs=1.0)
+
+
+def test_powerup_early_release_is_negative(tmp_path):
+    time, vdd, rst_n = powerup_wave(0.980)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_ramp_end", 1.0e-3), ("t_window", 1.4e-3), ("t_window_end", 3e-3)])
+    assert measure.measure("powerup", tmp_path)["margin_mv"] == pytest.approx(-60, abs=1.0)
+
+
+def test_powerup_high_at_start_counts_as_release_at_start(tmp_path):
+    time, vdd, rst_n = powerup_wave(1.100, high_at_start=True)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          [("t_ramp_end", 1.0e-3), ("t_window", 1.4e-3), ("t_window_end", 3e-3)])
+    figures = measure.measure("powerup", tmp_path)
+    assert figures["release_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(-440, abs=1.0)
+
+
+def test_powerup_mid_counts_release_between_thresholds(tmp_path):
+    time = np.linspace(0, 2e-3, 20001)
+    vdd = np.clip(time / 100e-6, 0, 1) * 1.02
+    rst_n = np.where(time > 1e-3, vdd, 0.0)
+    events = [("falling_v", 1.0), ("rising_v", 1.04), ("v_mid", 1.02), ("t_end", 2e-3)]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("powerup_mid", tmp_path)["releases"] == 1
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": 0 * vdd}, events)
+    assert measure.measure("powerup_mid", tmp_path)["releases"] == 0
+
+
+def test_powerup_mid_plateau_outside_window_fails(tmp_path):
+    time = np.linspace(0, 2e-3, 2001)
+    vdd = np.clip(time / 100e-6, 0, 1) * 1.05
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": 0 * vdd},
+          [("falling_v", 1.0), ("rising_v", 1.04), ("v_mid", 1.05), ("t_end", 2e-3)])
+    with pytest.raises(MeasureError):
+        measure.measure("powerup_mid", tmp_path)
+
+
+# DETECTION AND WAKE-UP
+
+def test_detect_delay_known_answer(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    vdd = np.interp(time, [0, 20e-6, 21e-6, 100e-6], [1.2, 1.2, 0.85, 0.85])
+    rst_n = np.where(time < 27e-6, vdd, 0.0)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [("t_step", 20e-6)])
+    assert measure.measure("detect", tmp_path)["delay_us"] == pytest.approx(7.0, abs=0.05)
+
+
+def wakeup_wave(release_delay, withdraw=False, low_release=False):
+    time = np.linspace(0, 1e-3, 100001)
+    vdd = np.where(time < 0.5e-3, 1.2, 0.9)
+    rst_n = np.zeros_like(time)
+    high = (time > 0.1e-3 + release_delay) & (time < 0.35e-3)
+    if withdraw:
+        high &= ~((time > 0.2e-3) & (time < 0.21e-3))
+    rst_n[high] = vdd[high]
+    if low_release:
+        late = time > 0.7e-3
+        rst_n[late] = vdd[late]
+    return time, vdd, rst_n
+
+
+WAKE_EVENTS = [("t_wake", 0.1e-3), ("t_wake_end", 0.3e-3), ("t_wake_low", 0.6e-3), ("t_wake_low_end", 1e-3)]
+
+
+def test_wakeup_valid_time(tmp_path):
+    time, vdd, rst_n = wakeup_wave(12e-6)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+    figures = measure.measure("wakeup", tmp_path)
+    assert figures["valid_us"] == pytest.approx(12.0, abs=0.05)
+    assert figures["wrong_releases"] == 0
+
+
+def test_wakeup_counts_withdrawn_and_low_releases(tmp_path):
+    time, vdd, rst_n = wakeup_wave(12e-6, withdraw=True)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+    assert measure.measure("wakeup", tmp_path)["wrong_releases"] == 1
+    time, vdd, rst_n = wakeup_wave(12e-6, withdraw=True, low_release=True)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+    assert measure.measure("wakeup", tmp_path)["wrong_releases"] == 2
+
+
+# CURRENT
+
+def test_idd_means_and_sign(tmp_path):
+    time = np.linspace(0, 2e-3, 2001)
+    current = np.where(time < 1e-3, 200e-9 + 20e-9 * np.sin(2 * np.pi * time / 0.1e-3), 30e-9)
+    events = [("t_active", 0.2e-3), ("t_active_end", 0.8e-3), ("t_pd", 1.2e-3), ("t_pd_end", 1.8e-3)]
+    write(tmp_path, {"time": time, "idd": current}, events)
+    figures = measure.measure("idd", tmp_path)
+    assert figures["active_na"] == pytest.approx(200, abs=0.5)
+    assert figures["pd_na"] == pytest.approx(30, abs=0.5)
+    write(tmp_path, {"time": time, "idd": -current}, events)
+    assert measure.measure("idd", tmp_path)["active_na"] == pytest.approx(-200, abs=0.5)
+
+
+# FUNCTION
+
+def test_function_counts_wrong_windows(tmp_path):
+    time = np.linspace(0, 1e-3, 1001)
+    vdd = np.full_like(time, 1.2)
+    rst_n = np.where(time > 0.5e-3, vdd, 0.0)
+    events = [("window", "0 0.4e-3 0"), ("window", "0.6e-3 1e-3 1"), ("window", "0.45e-3 0.55e-3 1")]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("function", tmp_path)["errors"] == 1
+    events[2] = ("window", "0.45e-3 0.55e-3 0")
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("function", tmp_path)["errors"] == 1
+    events[2] = ("window", "0.0 0.45e-3 0")
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("function", tmp_path)["errors"] == 0
+
+
+def test_function_ignores_supply_below_start(tmp_path):
+    time = np.linspace(0, 1e-3, 1001)
+    vdd = np.where(time < 0.2e-3, 0.3, 1.2)
+    rst_n = np.where(time < 0.2e-3, 0.3, 0.0)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [("window", "0 1e-3 0")])
+    assert measure.measure("function", tmp_path)["errors"] == 0
+
+
+def test_function_bad_window_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 11)
+    write(tmp_path, {"time": time, "v(vdd)": time, "v(rst_n)": time}, [("window", "0 1e-3 2")])
+    with pytest.raises(MeasureError):
+        measure.measure("function", tmp_path)
+
+
+# STABILITY
+
+def test_cmp_stability_counts_chatter(tmp_path):
+    time, vdd, half = triangle()
+    output = comparator_reset(vdd, 1.0, 1.0)
+    events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": output}, events)
+    assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 0
+    chatter = output.copy()
+    chatter[(time > 0.2 * half) & (time < 0.21 * half)] = 0.0
+    chatter[(time > 1.9 * half) & (time < 1.91 * half)] = 0.0
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": chatter}, events)
+    assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 4
+
+
+def test_cmp_stability_missing_edge_is_negative(tmp_path):
+    time, vdd, half = triangle()
+    events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": vdd}, events)
+    assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == -2
+
+
+# BAD INPUT
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+def test_garbled_wave_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(vdd) v(rst_n)\n0 1.2 1.2\n1e-6 1.2 nonsense\n")
+    (tmp_path / "events.txt").write_text("t_fall = 0\n")
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("time v(vdd) v(rst_n)\n0 1.2 1.2\n1e-6 1.2\n")
+    (tmp_path / "events.txt").write_text("t_fall = 0\n")
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+def test_garbled_event_fails(tmp_path):
+    time, vdd, half = triangle()
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": vdd}, [("t_fall", "soon")])
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    time, vdd, half = triangle()
+    write(tmp_path, {"time": time, "v(vdd)": vdd},
+          [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)])
+    with pytest.raises(MeasureError):
+        measure.measure("trip", tmp_path)
+
+
+def test_command_exits_nonzero_on_missing_input(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "trip"],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
