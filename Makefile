@@ -1,13 +1,13 @@
 CONFIG := signoff/ramis.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: function check test signoff vth-sweep corners
+.PHONY: function check test signoff vth-sweep
 
 # whole circuit at typical
 function:
 	$(SIM) trip --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
-	@grep -h '^# rst_n' build/signoff/ramis.sim.function/spec/function/tt/run.log
+	@grep -h '^# rst_n' build/signoff/ramis.sim.function/spec/function/tt/post.log
 
 check: test signoff
 

@@ -216,6 +216,26 @@ def powerup_mid(wave, events):
     return {"releases": count, "v_mid": level}
 
 
+def dip(wave, events):
+    """Supply at the first release after a deep dip, less the rising threshold the deck measured."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    rising = event(events, "rising_v")
+    start, end = event(events, "t_dip"), event(events, "t_dip_end")
+    below = np.nonzero((time > start) & (vdd < POWERUP_START_V))[0]
+    if not len(below):
+        raise MeasureError("the supply never dips below 0.6 V")
+    recovery = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=time[below[-1]])
+    if is_released(time, rst_n, vdd, recovery):
+        release = interpolate(time, vdd, recovery)
+    else:
+        edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+        releases = edges_between(edges, recovery, end, rising=True)
+        if not releases:
+            raise MeasureError("rst_n never releases after the dip")
+        release = interpolate(time, vdd, releases[0])
+    return {"release_v": release, "margin_mv": 1e3 * (release - rising)}
+
+
 def detect(wave, events):
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     step = event(events, "t_step")
@@ -297,6 +317,7 @@ FIGURES = {
     "trip": trip,
     "powerup": powerup,
     "powerup_mid": powerup_mid,
+    "dip": dip,
     "detect": detect,
     "wakeup": wakeup,
     "idd": idd,

@@ -78,7 +78,7 @@ cases S1 to S3. Every case is covered by a bench of ``signoff/ramis.toml``.
    * - R10
      - Measuring the rising threshold of the 10 ms power-up with a 40 ms ramp is too long for CI.
      - moderate
-     - The slow ramp crosses only 0.94 to 1.13 V, about 6 ms.
+     - The slow ramp crosses only 0.94 V to vdd, 7 to 11 ms.
      - powerup_10ms
    * - R11
      - At ff_hot the leakage current is 20 to 90 times the typical one, so M1 and M2 leave weak
@@ -91,15 +91,17 @@ cases S1 to S3. Every case is covered by a bench of ``signoff/ramis.toml``.
        wake-up timer, so reset could release near 0.9 V while they restart.
      - serious
      - The low-supply hold resets the wake-up timer as well as pd. The function bench has a 50 us dip to
-       0.3 V with a 100 us recovery.
-     - function_typical, function_corners, function_hot_dip
+       0.3 V with a 100 us recovery, and a bench of its own compares the release after that dip with the
+       rising threshold that it measures.
+     - function_typical, function_corners, function_hot_dip, dip_recovery
    * - S2
      - In a long power-down the first-stage output, pulled to vdd, back-feeds the input pair and charges
        its source and well, which kicks vref by about 100 mV at release. A short pd pulse in a bench hides
        it.
      - serious
-     - The cascode between the pair and the first-stage output is off in power-down, so the pair does not
-       see the pulled-up node. The wake-up bench holds pd for 1.1 ms before each release.
+     - The inp-side cascode is off in power-down, so the pulled-up first-stage output does not reach the
+       pair. A leakage keeper holds the common source through the inn side, whose cascode stays on. The
+       wake-up bench holds pd for 1.1 ms before each release.
      - wakeup_held
    * - S3
      - On a power-up that stops between the thresholds, ``ok`` can go high while vref is still settling,

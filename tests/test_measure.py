@@ -150,6 +150,47 @@ def test_powerup_mid_plateau_outside_window_fails(tmp_path):
         measure.measure("powerup_mid", tmp_path)
 
 
+# DEEP DIP
+
+def dip_wave(release_at, stay_high=False):
+    time = np.linspace(0, 1e-3, 100001)
+    vdd = np.interp(time, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, 1e-3], [1.2, 1.2, 0.3, 0.3, 1.2, 1.2])
+    if stay_high:
+        rst_n = vdd.copy()
+    else:
+        rst_n = np.where((time < 0.1e-3) | ((time > 0.16e-3) & (vdd >= release_at)), vdd, 0.0)
+    return time, vdd, rst_n
+
+
+DIP_EVENTS = [("rising_v", 1.04), ("t_dip", 0.1e-3), ("t_dip_end", 1e-3)]
+
+
+def test_dip_margin_known_answer(tmp_path):
+    time, vdd, rst_n = dip_wave(1.10)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
+    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(60, abs=1.0)
+
+
+def test_dip_early_release_is_negative(tmp_path):
+    time, vdd, rst_n = dip_wave(0.95)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
+    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(-90, abs=1.0)
+
+
+def test_dip_high_through_recovery_counts_at_start(tmp_path):
+    time, vdd, rst_n = dip_wave(1.10, stay_high=True)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
+    assert measure.measure("dip", tmp_path)["release_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_dip_without_dip_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 1001)
+    vdd = np.full_like(time, 1.2)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": vdd}, DIP_EVENTS)
+    with pytest.raises(MeasureError):
+        measure.measure("dip", tmp_path)
+
+
 # DETECTION AND WAKE-UP
 
 def test_detect_delay_known_answer(tmp_path):

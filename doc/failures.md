@@ -40,6 +40,25 @@ Each entry is a failure met while building the first complete circuit, with its 
 
 ## Whole-circuit transients stopped with "timestep too small"
 
-- Seen in: most whole-circuit benches at tt, always with "trouble with node vdd", at times that moved with any small change of the netlist.
-- Causes found: the 0 V ammeter in series with the macro supply, and the first hold inverter supplied from the diode stack. Replacing either changed where the run stopped. Replacing every rhigh by an ideal resistor also cleared the runs, so the r3_cmc resistor model takes part.
-- Fix: the supply current is read at the source, the hold inverter is supplied from vdd, and the runs use `method=gear reltol=1e-5 cshunt=1e-16 rshunt=1e14`. The shunts add 0.1 fF and 1e14 ohm at every node, far below the junction and wire loads and the leakage currents of the design.
+- Seen in: most whole-circuit benches, always with "trouble with node vdd", at times that moved with any small change of the netlist or of the tolerances.
+- What we tried: `reltol` from 1e-3 to 1e-5, `gmin`, `trtol`, `vntol`, KLU and the trapezoidal method each cleared some runs and broke others. Replacing every rhigh by an ideal resistor cleared most runs, so the r3_cmc resistor model takes part. A 0 V ammeter in series with the macro supply, the ready detector's switched load and the first hold inverter supplied from the diode stack each made failures more frequent.
+- Fix: the supply current is read at the source, the ready detector has no switched load, the hold inverter is supplied from vdd, and the runs use backward Euler (`method=gear maxord=1`) with `reltol=1e-6`, `cshunt=1e-16` and `rshunt=1e14`. The shunts add 0.1 fF and 1e14 ohm at every node, far below the junction and wire loads and the leakage currents of the design. The hold inverter from vdd costs about 19 nA of crowbar current at tt, in power-down too.
+- State: open. In the whole run with these settings, 9 of 74 runs still stop (tt at 70 C for trip and function, 6 mismatch samples of trip, powerup_10ms at ff_hot). The rows that they feed are pending. The next step is to find the device whose evaluation breaks, with the failing runs kept as cases.
+
+## Supply step kicks the reference down
+
+- Seen in: benches/detect.sp at ss_cold, reset 13.8 us after the start of the edge against 10 us.
+- Cause: the step from 1.14 to 0.85 V couples through the drain overlap of the 46 M4 devices into the gate node x, and vref falls by 32 mV. It recovers at about 1.7 mV/us on the leakage current, and the comparator decides only when vref has come back above the tap.
+- State: attempt 1 of the fast_detection row at ss_cold. The row stays pending. A smaller M4, or a shield between vdd and x, is the next step.
+
+## Comparator decision after a long power-down at ss_cold
+
+- Seen in: benches/wakeup.sp at ss_cold, reset valid 57.6 us after pd release against 20 us.
+- Cause: the leakage keeper of the common source is about 6 pA at ss_cold, so cs sits about 0.22 V below its active level after 1.1 ms of power-down, and the 6-unit tail recharges 2 pF slowly.
+- State: attempt 1 of the wakeup_time row at ss_cold. The row stays pending. A keeper that follows the tail current, or a smaller cs capacitor with the pair well tied elsewhere, is the next step.
+
+## Ready timer detector stalled and switched its own load
+
+- Seen in: whole-circuit runs stopping as the ready timer ended, and in the scratch bench as a source-tied leakage copy that stalled near mid-supply.
+- Cause: the zero-VGS copy of M3 with its gate and source on the capacitor loses current to the body effect, so the detector needed a switched load, and that feedback loop made runs stop.
+- Fix: one M3 unit leaks with its source at vss into a PMOS mirror, which charges the capacitor up to vdd, and a long inverter detects it.
