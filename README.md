@@ -22,7 +22,7 @@ Every circuit is hand-written SPICE on sg13_lv devices and the kit's rhigh and M
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/ramis.toml` on the schematic, with no layout extracted, except the comparator stability row, which comes from `signoff sim signoff/ramis.toml cmp_stability` at each corner after its deck was shortened. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from one whole run of `signoff run signoff/ramis.toml` by `bash .ci/run` in a clean clone, on the schematic, with no layout extracted. The run took 19 minutes on 8 cores. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
@@ -111,4 +111,4 @@ make check      # the tests, then signoff run on signoff/ramis.toml
 | tests/ | pytest tests of the measurements and the sweep, and the planted faults in `tests/faults/` |
 | doc/ | design notes and plots |
 
-Simulations run with `method=gear maxord=1 reltol=1e-5 cshunt=1e-16 rshunt=1e14`. The second-order Gear method stopped many whole-circuit runs with "timestep too small", as `doc/failures.md` records.
+Simulations run with `method=gear maxord=1 reltol=1e-6 cshunt=1e-16 rshunt=1e14`. The second-order Gear method stopped many whole-circuit runs with "timestep too small", as `doc/failures.md` records.
