@@ -6,18 +6,13 @@ RAMIS recovery from a deep supply dip
 * STIMULUS
 * The first run measures the rising threshold on a 0.2 V/ms triangle. The second dips the supply to
 * 0.3 V for 50 us and brings it back in 100 us, and reset must not release below that threshold.
-.param t_ramp=100u t_fall=1.5m rate=200 v_low=0.9 v_dip=0.3 t_dip_hold=50u t_recover=100u
-.param t_turn={t_fall + (vdd - v_low)/rate}
-.param t_end={t_turn + (vdd - v_low)/rate}
-.param t_dip=1.5m
+.param v_top={vdd}
+.include benches/thresholds.inc
+.param v_dip=0.3 t_dip_hold=50u t_recover=100u t_dip=1.5m
 .param t_up={t_dip + 10u + t_dip_hold}
 .param t_dip_end={t_up + t_recover + 1m}
-.csparam t_fall={t_fall}
-.csparam t_turn={t_turn}
-.csparam t_end={t_end}
 .csparam t_dip={t_dip}
 .csparam t_dip_end={t_dip_end}
-vsup supply 0 pwl(0 0 {t_ramp} {vdd} {t_fall} {vdd} {t_turn} {v_low} {t_end} {vdd})
 vdip supply_dip 0 pwl(0 0 {t_ramp} {vdd} {t_dip} {vdd} {t_dip + 10u} {v_dip} {t_up} {v_dip}
 + {t_up + t_recover} {vdd})
 rdip supply_dip vdd 1e12

@@ -173,16 +173,16 @@ def trip(wave, events):
     return {"falling_v": falling, "rising_v": rising, "hysteresis_mv": 1e3 * (rising - falling)}
 
 
-def first_release_after_start(wave, end):
+def first_release_after_start(wave, end, after=None):
     """Supply at the first release once vdd has passed 0.6 V; already high there counts as 0.6 V."""
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
-    start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
+    start = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=after)
     if is_released(time, rst_n, vdd, start):
         return interpolate(time, vdd, start)
     edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
     releases = edges_between(edges, start, end, rising=True)
     if not releases:
-        raise MeasureError("rst_n never releases during the power-up")
+        raise MeasureError("rst_n never releases as the supply comes up")
     return interpolate(time, vdd, releases[0])
 
 
@@ -218,21 +218,13 @@ def powerup_mid(wave, events):
 
 def dip(wave, events):
     """Supply at the first release after a deep dip, less the rising threshold the deck measured."""
-    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    time, vdd = wave["time"], column(wave, "v(vdd)")
     rising = event(events, "rising_v")
     start, end = event(events, "t_dip"), event(events, "t_dip_end")
     below = np.nonzero((time > start) & (vdd < POWERUP_START_V))[0]
     if not len(below):
         raise MeasureError("the supply never dips below 0.6 V")
-    recovery = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=time[below[-1]])
-    if is_released(time, rst_n, vdd, recovery):
-        release = interpolate(time, vdd, recovery)
-    else:
-        edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
-        releases = edges_between(edges, recovery, end, rising=True)
-        if not releases:
-            raise MeasureError("rst_n never releases after the dip")
-        release = interpolate(time, vdd, releases[0])
+    release = first_release_after_start(wave, end, after=time[below[-1]])
     return {"release_v": release, "margin_mv": 1e3 * (release - rising)}
 
 

@@ -6,14 +6,9 @@ RAMIS power-up that stops between the falling and rising thresholds
 * STIMULUS
 * The first run measures both thresholds on a 0.2 V/ms triangle. The second powers up in 100 us to
 * the midpoint and rests there for 2 ms, where reset must stay asserted.
-.param t_ramp=100u t_fall=1.5m rate=200 v_low=0.9 v_top={vdd} t_rest=2m
-.param t_turn={t_fall + (v_top - v_low)/rate}
-.param t_end={t_turn + (v_top - v_low)/rate}
-.csparam t_fall={t_fall}
-.csparam t_turn={t_turn}
-.csparam t_end={t_end}
+.param v_top={vdd} t_rest=2m
+.include benches/thresholds.inc
 .csparam t_rest={t_ramp + t_rest}
-vsup supply 0 pwl(0 0 {t_ramp} {v_top} {t_fall} {v_top} {t_turn} {v_low} {t_end} {v_top})
 vpd pd_drive 0 0
 
 .control
