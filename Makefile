@@ -1,7 +1,7 @@
 CONFIG := signoff/ramis.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: function check test signoff vth-sweep
+.PHONY: function check test signoff vth-sweep vfall-plot
 
 # whole circuit at typical
 function:
@@ -19,3 +19,6 @@ signoff:
 
 vth-sweep:
 	python3 tools/vth_sweep.py
+
+vfall-plot:
+	python3 tools/plot_vfall.py

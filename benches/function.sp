@@ -37,11 +37,11 @@ vpd pd_drive 0 pwl(0 0 {t_sleep} 0 {t_sleep + 10n} {vdd} {t_wake} {vdd} {t_wake 
 .csparam t_end={t_end}
 
 .control
-save v(vdd) v(rst_n)
+save v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.xout.okraw) v(xramis.vref) v(xramis.vdiv) v(xramis.xout.hsense) v(xramis.xout.kill)
 tran 1u $&t_end 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(rst_n)
+wrdata wave.txt v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.xout.okraw) v(xramis.vref) v(xramis.vdiv) v(xramis.xout.hsense) v(xramis.xout.kill)
 echo "window = $&w1 $&w2 0" > events.txt
 echo "window = $&w3 $&w4 1" >> events.txt
 echo "window = $&w5 $&w6 0" >> events.txt

@@ -1,4 +1,4 @@
-.subckt ramis_out vdd vss pd pbias cmp ok rst_n
+.subckt ramis_out vdd vss pd pbias cmp ok rst_n sleep
 * LOW-SUPPLY HOLD
 * Three PMOS diodes carry the zero-VGS leakage of xhsink, so the sense node rises at about
 * 3 Vsg(PMOS) set at an NMOS off current. Process and temperature shifts of the two device
@@ -10,8 +10,8 @@ xhd3 hd2 hsense hsense hd2 sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68
 * 2.7u/1u: zero-VGS sink; a wider sink raises the release voltage
 xhsink hsense vss vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
 
-* Supply the first inverter from hd1 to avoid a crowbar current, as the sense node only
-* reaches vdd less the stack.
+* The first inverter runs from vdd, so it draws a crowbar current while hsense rests below
+* vdd by the stack. A zero-VGS pull-up in its place released the hold at 0.58 V.
 * 0.15u/10u: four in series, weak pull-up on a slow node
 xhi1 vdd hsense hi1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhi2 hi1 hsense hi2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -25,6 +25,23 @@ xhi3 holdx hsense vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=
 xhcap hsense vss cap_cmim w=4.5u l=4.5u
 xhup vdd holdx cap_cmim w=4.5u l=4.5u
 
+* DEEP-DIP DETECTOR
+* mem keeps the supply level of before a dip. When vdd falls more than about a PMOS threshold
+* below it, kill rises from mem and empties hsense and both timer capacitors, so a deep dip
+* restarts the sequence as a power-up does, whatever the level that vdd reaches.
+* 1u/1u: diode that charges mem with the supply
+xkd mem mem vdd mem sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 20 fF holds mem for a 500 us dip
+xkc mem vss cap_cmim w=3.6u l=3.6u
+* 1u/0.13u: turns on once vdd is a threshold below mem
+xkp kill vdd mem mem sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.15u/4u: empties kill once vdd is back; weak at a dipped gate, so xkp wins there
+xkn kill vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/0.5u: discharge hsense and the timers
+xkh hsense kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkr rcap kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkw wcap kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * full-swing hold
 * 0.15u/2u: long, holdx moves with the supply
 xhb1 holdb holdx vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -34,12 +51,15 @@ xhh1 hold holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 xhh2 hold holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WAKE-UP TIMER
-* reset = pd or hold
+* Reset by pd, by the hold and by the comparator reading "supply low" (sx high), so reset is
+* released only after the comparator has read "good" for the whole timer.
 * 0.3u/0.5u: small logic, L against leakage
 xwn1 wresetb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwn2 wresetb hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwn3 wresetb sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwp1 wr1 pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwp2 wresetb hold wr1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwp2 wr2 hold wr1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwp3 wresetb sx wr2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwr1 wreset wresetb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -47,8 +67,8 @@ xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p 
 xwsrc wcap pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.3u/1u: discharges the capacitor in tens of ns, and leaks little against 7 nA
 xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 216 fF: 11.3 us at tt, 12.2 us at ss, 0 C, 12.5 us at ff, 70 C
-xwcap wcap vss cap_cmim w=12u l=12u
+* 108 fF: about 6 us, which follows the bias start and the comparator decision
+xwcap wcap vss cap_cmim w=8.5u l=8.5u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xwi1 wdn wcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -68,8 +88,8 @@ xrmd rmir rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xrmo rcap rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.3u/1u: reset by the hold only; leaks far less than the mirror output
 xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 30 fF plus the detector gates: about 30 us at tt and 0.5 ms at ss, 0 C
-xrcap rcap vss cap_cmim w=4.5u l=4.5u
+* 90 fF: longer than the reference's own start at every corner
+xrcap rcap vss cap_cmim w=7.8u l=7.8u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -94,6 +114,17 @@ xsnf sn sx vdd vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u p
 * 0.3u/0.5u: small logic
 xso1 okraw sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xso2 okraw sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* COMPARATOR HOLD
+* sleep = not (pdb and rdone): the comparator stays in its "supply low" state through power-down,
+* the hold and the ready timer, so it reads "good" only by deciding.
+* 0.3u/0.5u: small logic
+xsl1 pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl3 sleep pdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl4 sleep rdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl5 sleep pdb sl1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl6 sl1 rdone vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * OK GATING
 * okn = not (okraw and wdone and rdone and holdb)
