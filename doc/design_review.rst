@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it and were given only the requirements and the
 plan. They worked concrete cases by hand and ran no simulation, so each severity below is theirs and
 each figure in the cases is an estimate. A second reading of the plan and the specification added
-cases S1 to S3. Every case is covered by a bench of ``signoff/ramis.toml``.
+cases S1 to S3, and a reading of the first complete circuit added R12 to R20, some of them measured at ss_cold.
+Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The open ones are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +111,57 @@ cases S1 to S3. Every case is covered by a bench of ``signoff/ramis.toml``.
      - serious
      - ``ok``, and with it the hysteresis switch, is held low until both timers have ended.
      - powerup_between_thresholds
+   * - R12
+     - M4 puts 460 um of drain on vdd, so a 1.14 to 0.85 V step in 1 us kicks the gate node and vref
+       falls 32 mV, recovering on 0.5 nA. fast_detection misses at ss_cold.
+     - serious
+     - Open. Smaller M4 devices were tried and starved M3 (see Design failures).
+     - fast_detection, pending
+   * - R13
+     - The zero-VGS keeper of the comparator's common source spreads 5000 to 1 over corners, and cs
+       carries 2 pF, so the decision after a long power-down takes 57.6 us at ss_cold.
+     - serious
+     - Open. The comparator drags vref at release (see Design failures).
+     - wakeup_time, pending
+   * - R14
+     - The first hold inverter draws about 19 nA of crowbar current while its input rests mid-supply.
+     - moderate
+     - Open. A leakage pull-up in its place released the hold at 0.58 V (see Design failures).
+     - supply_current_pd, still met
+   * - R15
+     - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
+     - moderate
+     - Open.
+     - reference-load, pending
+   * - R16
+     - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
+     - moderate
+     - Open. The stability bench still runs with the common options.
+     - stability-second-order, pending
+   * - R17
+     - In a dip to 0.3 V at ss_cold the hold never returns and neither timer restarts, so dip_recovery
+       passes by a race.
+     - serious
+     - Open. A deep-dip detector that keeps the supply level of before a dip on a capacitor and empties
+       hsense and both timers when vdd falls a PMOS threshold below it ran at tt with the junction
+       divider (function, 0 errors), and waits for that divider.
+     - dip_recovery, deep-dip-rows pending
+   * - R18
+     - The comparator is held only by pd, so on power-up it reads "good" before deciding, and the ready
+       timer lasts about 50 us at ss_cold, not the 0.5 ms of its comment.
+     - serious
+     - Open. A ``sleep`` signal (pd or not ready, where ready includes the hold) for the comparator and a
+       90 fF ready capacitor were built with the same change.
+     - plateau-row pending
+   * - R19
+     - The pair's gate-to-cs capacitance drags vref by -3.6 % at the release after a deep excursion.
+     - serious
+     - Open in the comparator.
+     - dip_recovery, cs-drag pending
+   * - R20
+     - Figures a broken design could pass: extra_edges can go negative, dip_recovery hides a low static
+       threshold, wakeup_held wakes far below the threshold, the function windows stop at 0.95 V, and no
+       bench saves the internal nodes.
+     - serious
+     - Open.
+     - figures-against-thresholds pending

@@ -1,12 +1,13 @@
 # Design failures
 
-Each entry is a failure met while building the first complete circuit, with its cause and the fix or the state it was left in. Figures are from the schematic unless an entry says otherwise.
+Each entry is a failure met while building the circuit, with its cause and the fix or the state it was left in. Figures are from the schematic unless an entry says otherwise.
 
 ## Reference temperature drift is PTAT
 
 - Seen in: `make vth-sweep` and benches/ref_line.sp at 0, 27 and 70 C.
 - Cause: in this kit the short device has the smaller threshold slope (about -0.80 mV/C at 0.13 um against -0.92 mV/C from 0.35 um up). Vth1 - Vth2 of a short M1 and a long M2 is therefore PTAT, as is the UT ln term. Zero TC needs an aspect ratio below 1, which leaves vref at 45 to 95 mV with 20 % to 35 % corner spread.
 - State: attempt 1 of the falling_threshold row at 0 and 70 C. We took the pair with the lowest TC of those within ±2.5 % corner spread (M1 0.3u/0.13u strips, M2 0.15u/0.5u fingers). vref moves from 196 to 230 mV over 0 to 70 C at tt (about +2300 ppm/C), so the trip point moves by about ±8 %, which is more than the ±70 mV window. The row stays pending.
+- Attempt 2, not yet in the cells: the threshold formed as V_fall = c Vbe + vref/k_high. An npn13G2 heads a leg of 26 rhigh units, and a plain leg of 94 units runs beside it from the head switch, so the Thevenin source of the top is vdd - c Vbe with c = 0.783. The junction's CTAT share cancels the reference's PTAT slope, and the gain on vref errors falls from 4.8 to 2.6. A DC bench of the reference and this divider alone gave a falling threshold of 1.002 to 1.009 V over 0 to 70 C at tt, 0.999 to 1.002 V at ss and 1.021 to 1.023 V at ff, with 31 to 38 mV of hysteresis, and the whole-circuit trip at tt gave 1.000, 1.005 and 1.007 V at 0, 27 and 70 C. It is held back because the npn13G2 stops whole-circuit runs (entry below).
 
 ## Reference start-up switched itself off on a fast edge
 
@@ -62,3 +63,47 @@ Each entry is a failure met while building the first complete circuit, with its 
 - Seen in: whole-circuit runs stopping as the ready timer ended, and in the scratch bench as a source-tied leakage copy that stalled near mid-supply.
 - Cause: the zero-VGS copy of M3 with its gate and source on the capacitor loses current to the body effect, so the detector needed a switched load, and that feedback loop made runs stop.
 - Fix: one M3 unit leaks with its source at vss into a PMOS mirror, which charges the capacitor up to vdd, and a long inverter detects it.
+
+## Reference mismatch with a larger pair
+
+- Seen in: ref_line with 30 mismatch samples at tt. σ(vref) is 8.34 mV with M1 at 4 x 0.3u/0.13u.
+- Tried: M1 at 17 x 0.6u/0.13u (1.33 um2) and M2 at 20 x 9u/0.5u, ng=60, with M3 at 14 units and the start-up devices scaled. σ(vref) fell to 3.21 mV (signoff, 30 samples), but the line sensitivity rose to about 9800 ppm/V at tt and 14500 ppm/V at ff and 70 C (scratch DC runs, not signoff), vref fell to 176.9 mV and ff moved -3.1 % from tt. A lower current density in the pair flips the sign of the corner shift (28 x 0.3u/0.13u gave ss +6 %, ff -6.6 %), and 14 strips of 0.6u gave good corners but σ 3.94 mV.
+- State: attempt 1 of the falling_threshold_mismatch row with a larger M1. Not taken into the cell, because it breaks line_sensitivity at ff_hot, a row that is met. The next step is a better cascode of M3, so the larger pair keeps its line sensitivity.
+
+## Supply kick through M4, first attempt
+
+- Seen in: the fast_detection row at ss_cold.
+- Tried: M4 as 2 x 5u/0.5u, 1 x 4u/1u and 2 x 10u/1u, to cut its drain on vdd. Each leaves M3 at 1 to 8 mV of Vds, the reference current at 4 to 6 nA and the line sensitivity at 65000 ppm/V or more, because M4 must be far wider than M3 in W/L to hold M3 in saturation.
+- State: attempt 2 of the fast_detection row. M4 is unchanged. A shorter M4 with the same total width over length as now (for example 110 um at 0.5 um) would cut the overlap by four, and is the next step.
+
+## Hold detector without crowbar current
+
+- Seen in: a scratch bench of ramis_out alone at tt, 31 nA against the 20 nA of its budget, mostly the first hold inverter while hsense rests at 0.54 V.
+- Tried: a 1u/0.13u zero-VGS PMOS as the inverter's pull-up. The block fell to 11.6 nA, but on a 1 ms power-up at tt the hold released at 0.58 V and reset was high at 0.6 V (function bench, one error).
+- State: reverted. The crowbar stays, and supply_current_pd is still met.
+
+## NaN in Newton at the Schmitt flip
+
+- Seen in: trip at tt and 70 C, stopping at 2.520 ms with "timestep too small ... node vdd".
+- Found: with `set ngdebug` ngspice reports "node vdd is nan" ten times before the stop, so the step shrinks because every Newton retry starts from a NaN, not because of the error estimate. At that instant vdiv is 60 uV below vref, the comparator output passes 0.33 V and the Schmitt trigger starts to regenerate. The kit's r3_cmc rebuilt with NaN checks on its currents and charges reports none, and a DC sweep of one rhigh over ±60 V gives no NaN, so the resistor passes the NaN on but does not make it. The stop depends on the step sequence: 3 of 12 and 3 of 24 maxstep values stopped, and reltol of 2e-6 or 5e-7 did not help.
+- Case: tests/cases/timestep_trip_tt70.sp restarts the run from its node voltages at 2.50 ms and stops after 20.6 us, in under 2 s.
+- State: open. The device that first returns the NaN is not named yet. The next step is a PSP103 build with the same checks, run over the maxstep values until one stops.
+
+## Comparator read "good" at 0.6 V after its hold
+
+- Seen in: the function bench at tt while the hold detector released at 0.58 V. The comparator, released from its held state by the ready timer, drove okraw high at 0.6 V with vdiv at 0.08 V and vref at 0.21 V.
+- Cause: not found yet. The comparator at 0.6 V has not been run alone.
+- State: with the hold released at its designed level the same bench had no error at tt. The comparator fix itself is open.
+
+## Comparator drags vref at release after power-down
+
+- Seen in: a scratch block bench at ss_cold with the real reference, bias and divider, pd held 1.1 ms. vref rose to 0.36 to 0.37 V after release with the present cell, and no decision came within 30 us.
+- Cause: about 0.24 pF of the 0.27 pF on vref is the pair's gate to cs, behind about 72 Mohm, so vref follows cs. Any held level of cs other than its working level (about vref + VSG) drags vref at release, and while the inn side carries no current the tail pulls cs up further.
+- Tried: cs switched to vss or to inn in power-down (vref to 0.89 and 0.71 V), and a variant with one tail unit kept on into a dump device gated by inn, which holds cs within 1 mV of its working level and decides in 1.5 us while the bias runs. With the bias itself in power-down, pbias is at vdd, cs droops to 0.13 V and vref rises to 0.75 V.
+- State: attempt 2 of the wakeup_time row, not taken into the cell. A held level of cs that does not come from pbias is the next step.
+
+## npn13G2 stopped runs at ss_cold
+
+- Seen in: the whole run with the diode-connected npn13G2 (base and collector joined at the top of the string), where trip, dip, powerup_mid, powerup_10ms and cmp_stability at ss_cold and 8 of 30 mismatch samples stopped with "timestep too small ... trouble with q.xramis.xdiv.xq.qnpn13g2".
+- Tried: the collector at vdd with the base at the top (the drop is still one Vbe and the head switch still cuts it), Nx=2, and self-heating on. Each let the trip at ss_cold and 0 C finish, but a whole run with the collector at vdd, stopped before its end, had trip at tt and 27 C, powerup_10ms at all three corners, cmp_stability at ss_cold and ff_hot and 7 mismatch samples stop in the same instance, most of them as the hysteresis segment switches.
+- State: open. The divider with the junction stays out of the cells until the VBIC instance runs through a switching tap, so the falling_threshold row keeps attempt 2 as its best analysis.
