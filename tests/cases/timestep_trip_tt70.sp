@@ -1,4 +1,5 @@
 * Timestep too small with NaN at node vdd, trip at tt 70 C restarted at 2.50 ms as the Schmitt trigger flips
+* Written from the signoff run folder of that run (header and cells) with its node voltages at 2.50 ms as .ic; not hand-written.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
