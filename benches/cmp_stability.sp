@@ -37,7 +37,7 @@ save v(vdd) v(xramis.cmp)
 
 * A looser tolerance keeps this run within minutes. The figure counts edges, not levels.
 option reltol=1e-4
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(xramis.cmp)

@@ -20,7 +20,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 meas tran rising_v find v(vdd) when v(rst_n)=0.5 rise=1 from=$&t_turn
 echo "rising_v = $&rising_v" > events.txt
 echo "t_dip = $&t_dip" >> events.txt
@@ -29,7 +29,7 @@ echo "t_dip_end = $&t_dip_end" >> events.txt
 * second run from the dip source
 alter rsupply r=1e12
 alter rdip r=10
-tran 1u $&t_dip_end 0 1u
+tran 1u $&t_dip_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(rst_n)

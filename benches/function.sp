@@ -38,7 +38,7 @@ vpd pd_drive 0 pwl(0 0 {t_sleep} 0 {t_sleep + 10n} {vdd} {t_wake} {vdd} {t_wake 
 
 .control
 save v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.xout.okraw) v(xramis.vref) v(xramis.vdiv) v(xramis.xout.hsense) v(xramis.xout.kill)
-tran 1u $&t_end 0 2u
+tran 1u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.xout.okraw) v(xramis.vref) v(xramis.vdiv) v(xramis.xout.hsense) v(xramis.xout.kill)

@@ -18,7 +18,7 @@ vpd pd_drive 0 pwl(0 0 {t_sleep} 0 {t_sleep + 10n} {vdd})
 
 .control
 save i(vsup)
-tran 1u $&t_end 0 2u
+tran 1u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 let idd = -i(vsup)

@@ -16,7 +16,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran $&t_step $&t_window_end 0 $&t_step
+tran $&t_step $&t_window_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(rst_n)

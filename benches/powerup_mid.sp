@@ -13,7 +13,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 meas tran falling_v find v(vdd) when v(rst_n)=0.5 fall=1 from=$&t_fall
 meas tran rising_v find v(vdd) when v(rst_n)=0.5 rise=1 from=$&t_turn
 let middle = (falling_v + rising_v)/2
@@ -26,7 +26,7 @@ echo "t_end = $&t_rest" >> events.txt
 alterparam v_top = $&middle
 alterparam t_fall = 1
 reset
-tran 2u $&t_rest 0 2u
+tran 2u $&t_rest 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(rst_n)

@@ -15,7 +15,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(vdd) v(rst_n)

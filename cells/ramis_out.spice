@@ -102,7 +102,9 @@ xrd3 rdone rdn rd1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 xrd2 rdone rdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrd4 rdone hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* SCHMITT TRIGGER
+* INPUT INVERTER
+* No Schmitt feedback pair. The divider tap already gives the hysteresis, and a second
+* regenerating loop here left ngspice's Newton iterate at tens of volts in the PSP devices.
 * 0.15u/2u: long stacks, cmp can move slowly
 xsp1 sp cmp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsp2 sx cmp sp vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -62,12 +62,32 @@ The benches are benches/ref_line.sp (DC sweep of the supply) and benches/ref_sta
 - At the same temperature, ff sits +2.7 % above tt at 27 C and +3.6 % at 0 C, which is more than the sweep predicted. ss stays within -1.4 %.
 - The capacitance at vref is 0.27 pF above 1 MHz at tt. This comes from an AC test of the cell and the load outside the benches. Of that, 0.245 pF is the load gate and 0.03 pF belongs to the cell. Below 1 kHz the node looks like 0.72 pF, because x is seen through M2.
 
+## Threshold
+
+The reference is PTAT in this kit, so the divider adds a CTAT term. An npn13G2 (Nx=1, self-heating off) heads a leg of 26 rhigh units, and a plain leg of 94 units runs beside it from the head switch. Both legs meet at the top of the hysteresis segment, and the bottom leg takes the tap to vss. The top of the string therefore acts as a source of vdd - c Vbe behind the parallel resistance of the two legs, and
+
+V_fall = c Vbe + vref / k_high and V_rise = c Vbe + vref / k_low,
+
+with c = 94 / (26 + 94) = 0.783, k_high = 0.380 while ok is high and k_low = 0.358 while the hysteresis segment is in the string. The unit counts are arguments of `tools/write_divider.py`, which writes `cells/ramis_div.spice`. Vbe falls by about 1.6 mV/C, so c Vbe falls by 1.3 mV/C, and vref/k_high rises by about as much (vref gains about 0.49 mV/C). The gain on vref errors (mismatch, corner spread, kicks) is 1/k_high = 2.6, against 4.8 for a plain divider. Only the vref/k part scales with the segment, so the hysteresis is about vref (1/k_low - 1/k_high), 31 to 38 mV.
+
+The plot shows the reference and divider alone at DC (benches/div_dc.sp, schematic), at the three process corners from 0 to 70 C. It was made by `make vfall-plot`, which runs that bench through `signoff sim` and writes doc/vfall_temp.png.
+
+![Thresholds against temperature](vfall_temp.png)
+
+| Corner | falling threshold, 0 to 70 C (V) |
+|---|---|
+| tt | 1.002 to 1.009 |
+| ss | 0.999 to 1.003 |
+| ff | 1.021 to 1.023 |
+
+The whole-circuit trip bench gives 0.996 to 1.023 V over the same corners at 0, 27 and 70 C, and 0.948 to 1.067 V with σ 25.1 mV over 30 mismatch samples at tt (schematic, the whole run of signoff/ramis.toml). Most of that σ is the reference's M1 of 0.16 um2, for which an earlier mismatch run of the reference gave σ(vref) 8.3 mV.
+
 ## Start-up
 
 The start-up senses x rather than vref. On a 1 us supply edge the load gate couples vref to about 440 mV, more than twice its final value. A start-up sensed at vref then switches off at once, and at ss_cold vref needed 250 us to come back down through M1. mn is one M1 strip on x, and mu is a zero-Vgs copy of M3 at 1/44 of its width. kick is therefore sized to release when x is within about 75 mV of its final value, and this tracks the corners. From there M1 pulls vref down quickly. The ms leakage at about -0.29 V Vgs was not simulated. It is estimated at well below 1 % of the M3 current.
 
 ## Open problems
 
-- The TC of about +2300 ppm/C moves vref by 34 mV from 0 to 70 C, or about +-8 % of the brown-out threshold. This is more than the whole +-70 mV budget. sg13_lv_nmos alone cannot compensate it, and it needs a decision at system level.
+- The TC of about +2300 ppm/C moves vref by 34 mV from 0 to 70 C. The junction leg of the divider cancels it in the threshold (section Threshold), but vref itself stays PTAT.
 - The LS goal of 2000 ppm/V at tt is missed (5053 ppm/V), and ff at 0 C exceeds 10000 ppm/V. vref moves about 11 mV per e-fold of current, because the subthreshold slope of the 0.13 um M1 is poorer than that of M2. M3 has only about 50 mV of Vds.
-- Mismatch was not simulated. M1 is 0.16 um2 in total, so a sigma of several percent is expected.
+- σ(vref) is about 8 mV, so the threshold's σ is 25 mV. A larger pair (doc/failures.md) cut σ(vref) to 3.2 mV but broke the line sensitivity at ff_hot.
