@@ -302,6 +302,8 @@ def cmp_stability(wave, events):
     crossings = int(event(events, "crossings"))
     edges = logic_edges(time, output, vdd, low=0.3, high=0.7, min_supply=POWERUP_START_V)
     inside = [when for when, _ in edges if start <= when <= end]
+    if len(inside) < crossings:
+        raise MeasureError(f"the comparator switches {len(inside)} times for {crossings} crossings")
     return {"edges": len(inside), "extra_edges": len(inside) - crossings}
 
 

@@ -11,10 +11,16 @@ xmt5 cs pbias ts vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xmt6 cs pbias ts vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit source
 xccs cs vss cap_cmim w=36u l=36u  ; 2 pF sets the slew of cs and with it the kick into inn
 
-* KEEPER
-* Always on, so cs has a defined level in power-down while pbias is at vdd.
-xmk1 cs vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; zero-VGS leakage, about 0.6 nA for both at tt
-xmk2 cs vdd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; zero-VGS leakage, about 0.6 nA for both at tt
+* HOLD
+* cs is held at vref plus the VSG of a small copy of the inn side, run at the pair's current
+* density. Its current is set by gate tunnelling, which changes about 5 times from ss_cold to tt
+* and 25 times to ff_hot, against two to four decades for a zero-VGS leakage. The hold stays on
+* when pd falls, so release does not step cs. After a fast fall of the supply, keep lags and the
+* hold pauses for several hundred us at ss_cold, while the 2 pF keeps cs at its level.
+xmhd keep keep vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirror diode, same length as the output
+xmht keep vss keep keep sg13_lv_pmos w=5u l=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 25 um2 of gate tunnels 0.17 nA at ss_cold
+xmho cs keep vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; eight times the diode, 1.4 nA at ss_cold
+xmhr vss inn cs cs sg13_lv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; W/L of a pair side over 19, for its density at ss_cold
 
 * INPUT PAIR, OWN WELL AT CS
 xm1a d1 inp cs cs sg13_lv_pmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 40 um2 per side for offset
@@ -27,12 +33,10 @@ xm2c d2 inn cs cs sg13_lv_pmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68
 xm2d d2 inn cs cs sg13_lv_pmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 40 um2 per side for offset
 
 * CASCODES
-* The inp-side gate at pd isolates o1 in power-down. The inn-side gate at vss
-* lets the keeper current flow through the vref side, so cs stays near vref
-* plus one VSG. Bulks at vdd keep the lifted o1 from forward-biasing a junction
-* into the pair well.
+* Both gates at pd cut the pair's drains in power-down, so only the hold sets cs. Bulks at vdd
+* keep the lifted o1 from forward-biasing a junction into the pair well.
 xmc1 o1 pd d1 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; wide for a low VSG, small gate against pd kick
-xmc2 n2 vss d2 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; matches xmc1, always on
+xmc2 n2 pd d2 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; matches xmc1
 
 * MIRROR
 xm3a n2 n2 vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 20 um2 per side for offset

@@ -115,15 +115,18 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - M4 puts 460 um of drain on vdd, so a 1.14 to 0.85 V step in 1 us kicks the gate node and vref
        falls 32 mV, recovering on 0.5 nA. fast_detection misses at ss_cold.
      - serious
-     - Open. Smaller M4 devices were tried and starved M3 (see Design failures).
-     - fast_detection, pending
+     - Open in the reference. Smaller M4 devices were tried and starved M3 (see Design failures). The
+       junction divider gives the comparator more overdrive for the same supply step, so fast_detection
+       is now met at every corner, but the kick itself remains.
+     - fast_detection, reference-kick pending
    * - R13
      - The zero-VGS keeper of the comparator's common source spreads 5000 to 1 over corners, and cs
        carries 2 pF, so the decision after a long power-down takes 57.6 us at ss_cold.
      - serious
-     - Open in the comparator. The wake-up timer is now 108 fF (about 6 us) and starts only once the
-       comparator reads "good".
-     - wakeup_time, pending
+     - The keeper is gone. Both cascodes are off in power-down, and a replica of the inn side fed by a
+       gate-tunnelling current holds cs at its working level, so release does not step cs. Wake-up is
+       14.8 us at ss_cold. The 2 pF stays, because 1 pF slowed fast_detection at ss_cold to 5.5 us.
+     - wakeup_time
    * - R14
      - The first hold inverter draws about 19 nA of crowbar current while its input rests mid-supply.
      - moderate
@@ -137,7 +140,8 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R16
      - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
      - moderate
-     - Open. The stability bench still runs with the common options.
+     - Open. The second-order Gear method stopped the stability bench at ss_cold and at tt, so it
+       still runs with backward Euler.
      - stability-second-order, pending
    * - R17
      - In a dip to 0.3 V at ss_cold the hold never returns and neither timer restarts, so dip_recovery
@@ -159,13 +163,17 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R19
      - The pair's gate-to-cs capacitance drags vref by -3.6 % at the release after a deep excursion.
      - serious
-     - Open in the comparator.
+     - The held common source removes the drag at release from power-down and at the end of the ready
+       timer. The triangle to 0.7 V and the 1 ms dip recovery are not built yet.
      - dip_recovery, cs-drag pending
    * - R20
      - Figures a broken design could pass: extra_edges can go negative, dip_recovery hides a low static
        threshold, wakeup_held wakes far below the threshold, the function windows stop at 0.95 V, and no
        bench saves the internal nodes.
      - serious
-     - The function bench now saves hold, both timer capacitors, okraw, vref, vdiv, hsense and the dip
-       detector. The figures themselves are not changed yet.
-     - figures-against-thresholds pending
+     - The function bench saves hold, both timer capacitors, okraw, vref, vdiv, hsense and the dip
+       detector. cmp_stability now fails when the comparator switches fewer times than the ramp
+       crosses, and its supply noise comes from a .noise run whose operating point converges (it had
+       been sized from a fallback operating point, -0.2 mV at tt and 150 mV at ss_cold). The other
+       figures are not changed yet.
+     - comparator_stability, figures-against-thresholds pending

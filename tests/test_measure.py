@@ -296,11 +296,17 @@ def test_cmp_stability_counts_chatter(tmp_path):
     assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 4
 
 
-def test_cmp_stability_missing_edge_is_negative(tmp_path):
+def test_cmp_stability_missing_edge_fails(tmp_path):
     time, vdd, half = triangle()
     events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
     write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": vdd}, events)
-    assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == -2
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_stability", tmp_path)
+    output = comparator_reset(vdd, 1.0, 1.0)
+    output[time > half] = output[time <= half][-1]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": output}, events)
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_stability", tmp_path)
 
 
 # BAD INPUT

@@ -1,8 +1,8 @@
 # RAMIS
 
-RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The divider ratio switches by 3.5 % with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
+RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
 
-Every circuit is hand-written SPICE on sg13_lv devices and the kit's rhigh and MIM parts. This is the first complete circuit. It works at typical, and the rows that it does not meet yet are listed below and in `signoff/pending`.
+Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`, and the core is not drawn yet.
 
 ## Block diagram
 
@@ -10,9 +10,10 @@ Every circuit is hand-written SPICE on sg13_lv devices and the kit's rhigh and M
  vdd ─┬──────────────┬───────────────┬───────────────┬──────────────────┐
       │              │               │               │                  │
   ramis_div      ramis_ref       ramis_bias      ramis_cmp          ramis_out
-  rhigh string   MSC M1..M4,     beta multiplier PMOS-input,        Schmitt, wake-up
-  head switch,   start-up        with start-up   2 stages           timer, ready timer,
-  hysteresis                                                        low-supply hold
+  npn13G2 and    MSC M1..M4,     beta multiplier PMOS-input,        wake-up timer,
+  rhigh legs,    start-up        with start-up   2 stages, cs held  ready timer, hold,
+  head switch,                                   in power-down      deep-dip detector
+  hysteresis                                                        sleep
   segment
       │ vdiv         │ vref          │ pbias         │ cmp            │
       └─────────────►┴──────────────►┴──────────────►┘───────────────►│── rst_n
@@ -75,9 +76,9 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 |---|---|
 | ramis_ref | M1 and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4, start-up on the gate node; stays on in power-down |
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
-| ramis_div | 60 rhigh units of 201 kΩ and a fine unit, PMOS head switch, two-unit hysteresis segment shorted while `ok` is high |
+| ramis_div | npn13G2 leg of 26 rhigh units beside a plain leg of 94 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, leakage keeper for power-down |
-| ramis_out | Schmitt trigger, wake-up timer, ready timer, low-supply hold, `rst_n` driver |
+| ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
 The whole macro draws 224 nA at tt when active and 41.9 nA in power-down (idd bench). The reference alone draws 11.0 nA at tt (ref_start bench).
 
@@ -98,7 +99,7 @@ make function   # the whole circuit at typical: thresholds and every reset event
 make check      # the tests, then signoff run on signoff/ramis.toml
 ```
 
-`make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`.
+`make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -111,4 +112,4 @@ make check      # the tests, then signoff run on signoff/ramis.toml
 | tests/ | pytest tests of the measurements and the sweep, and the planted faults in `tests/faults/` |
 | doc/ | design notes and plots |
 
-Simulations run with `method=gear maxord=1 reltol=1e-6 cshunt=1e-16 rshunt=1e14`. The second-order Gear method stopped many whole-circuit runs with "timestep too small", as `doc/failures.md` records.
+Simulations run with `method=gear maxord=1 reltol=1e-6 cshunt=1e-16 rshunt=1e14`, and every whole-circuit deck takes internal steps of 0.5 us at most. PSP103 as compiled for ngspice has no Newton voltage limiting, so a long first step over a switching event can send the iterate tens of volts astray and stop the run with "timestep too small". `doc/failures.md` records how that was found. The stability deck runs with `reltol=1e-4` to stay within minutes, and the second-order Gear method still stops some of its runs.

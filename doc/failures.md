@@ -96,7 +96,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: a scratch block bench at ss_cold with the real reference, bias and divider, pd held 1.1 ms. vref rose to 0.36 to 0.37 V after release with the present cell, and no decision came within 30 us.
 - Cause: about 0.24 pF of the 0.27 pF on vref is the pair's gate to cs, behind about 72 Mohm, so vref follows cs. Any held level of cs other than its working level (about vref + VSG) drags vref at release, and while the inn side carries no current the tail pulls cs up further.
 - Tried: cs switched to vss or to inn in power-down (vref to 0.89 and 0.71 V), and a variant with one tail unit kept on into a dump device gated by inn, which holds cs within 1 mV of its working level and decides in 1.5 us while the bias runs. With the bias itself in power-down, pbias is at vdd, cs droops to 0.13 V and vref rises to 0.75 V.
-- State: attempt 2 of the wakeup_time row, not taken into the cell. A held level of cs that does not come from pbias is the next step.
+- State: attempt 2 of the wakeup_time row, not taken into the cell.
+- Attempt 3, fixed: both cascode gates go to pd, so the pair draws nothing in power-down, and a small replica of the inn side (0.5u/6u, gate on inn, source and bulk on cs, drain to vss) holds cs at vref plus the pair's VSG. It runs at the pair's current density from 1.4 nA at ss_cold, the gate tunnelling current of a 5u/5u PMOS mirrored eight times. Tunnelling rises 5 times from ss_cold to tt and 25 times to ff_hot, where a zero-VGS leakage rises by two to four decades. The hold stays on, so nothing steps cs at release, and the zero-VGS keeper is gone. The held level is 14 mV low at ss_cold, 16 mV high at tt and 59 mV high at ff_hot. Wake-up is 14.8, 10.3 and 6.7 us at ss_cold, tt and ff_hot, and the power-down current at tt rises from 43.75 to 49.65 nA (signoff sim, schematic). With 1 pF on cs instead of 2 pF, cs slewed fast enough to pull vref past vdiv on a supply step, and fast_detection at ss_cold rose from 1.0 to 5.5 us, so the 2 pF stays. The hold needs about 0.5 ms at ss_cold to charge the 2 pF after a power-up into power-down, and no bench releases pd sooner than that.
 
 ## npn13G2 stopped runs at ss_cold
 
@@ -104,3 +105,20 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: the collector at vdd with the base at the top (the drop is still one Vbe and the head switch still cuts it), Nx=2, and self-heating on. Each let the trip at ss_cold and 0 C finish, but a whole run with the collector at vdd, stopped before its end, had trip at tt and 27 C, powerup_10ms at all three corners, cmp_stability at ss_cold and ff_hot and 7 mismatch samples stop in the same instance, most of them as the hysteresis segment switches.
 - Cause: ngspice names the first device type whose convergence test fails, and the VBIC instance is checked before the OSDI devices. With the PSP103 checks of the entry above, the stopped runs of this divider show the same Newton iterates at tens of volts in the comparator output and in ramis_out, so the junction is not the cause.
 - State: fixed with the Schmitt trigger and step changes of the entry above, and the divider is in the cells.
+
+## Stability bench with the second-order method
+
+- Seen in: the cmp_stability decks of the whole run, rerun with `method=gear maxord=2`, `reltol=1e-6` and 0.5 us steps at most.
+- Result: the ff_hot run finished, and the ss_cold and tt runs stopped with "timestep too small" at 65 us and 2.48 ms. The stops are the Newton excursion of the entry on the NaN at the Schmitt flip, which a second-order method meets more often.
+- State: open. comparator_stability is still shown with backward Euler alone, which damps ringing. A block-alone comparator bench with fewer nodes is the next step.
+
+## Stability noise sized from a wrong operating point
+
+- Seen in: the run logs of cmp_stability. The deck sized its supply noise from a .noise run of the whole macro, but ngspice found that operating point only by its transient fallback, with vref at -2 mV at tt and 15 mV at ss_cold. The noise came out as -0.2 mV at tt (a negative deviation), 150 mV at ss_cold and 2.4 mV at ff_hot, so the row was judged on a wrong stimulus at two corners.
+- Fix: benches/input_noise.sp runs .noise on the reference and the divider alone, whose operating point converges at every corner (vref 194 to 234 mV). Five times the input noise referred to the supply is 2.6 to 8.3 mV over the corners at 0, 27 and 70 C (signoff sim, schematic), and cmp_stability now applies the largest, 8.3 mV, at every corner. Without the comparator gates on its inputs the noise bandwidth of vref is wider than in the macro, so the figure errs high. The noise starts at 1 ms, after the power-up sequence. With noise from the start, the ss_cold run stopped with "timestep too small" at the end of the ready timer, near 0.2 ms.
+
+## Comparator chatter at the rising threshold
+
+- Seen in: cmp_stability with the corrected supply noise (8.3 mV), 2 to 6 extra comparator edges at every corner.
+- Cause: the divider's hysteresis tap followed ok, which also waits for the wake-up timer. At the rising threshold the comparator therefore ran without hysteresis for the timer's 6 us, noise toggled it, and each toggle restarted the timer.
+- Fix: the tap now follows okraw and rdone and holdb, so it switches on the comparator's own decision once the ready timer has ended. With the earlier comparator this let a vref drag at the end of the ready timer latch a release between the thresholds at ss_cold (powerup_between_thresholds, one release). With the held common source of the comparator that drag is gone, and the same run gives no release.
