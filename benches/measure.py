@@ -9,6 +9,9 @@ import numpy as np
 
 RELEASE_LEVEL = 0.5  # rst_n above vdd/2 counts as released
 POWERUP_START_V = 0.6  # the specification's power-up row starts here
+AGREEMENT_V = 2e-3  # a threshold the deck echoes against the same one read from its triangle run
+PLATEAU_BELOW_V = 0.020  # plateau under the falling threshold
+LEVEL_TOLERANCE_V = 1e-3  # a supply level the deck set against the waveform
 
 
 class MeasureError(Exception):
@@ -228,6 +231,80 @@ def dip(wave, events):
     return {"release_v": release, "margin_mv": 1e3 * (release - rising)}
 
 
+def triangle_threshold(triangle, events, name):
+    """falling_v or rising_v of the deck's own triangle run, which must agree with what its meas echoed.
+
+    A failed meas keeps an old value, so the echo alone does not show that it was measured in this run.
+    """
+    falling, rising = trip_thresholds(
+        triangle, event(events, "t_fall"), event(events, "t_turn"), event(events, "t_end"))
+    value = {"falling_v": falling, "rising_v": rising}[name]
+    echoed = event(events, name)
+    if abs(echoed - value) > AGREEMENT_V:
+        raise MeasureError(f"{name} = {echoed:g} V from the deck, but its triangle run gives {value:g} V")
+    return value
+
+
+def dip_releases(wave, events, triangle):
+    """Each dip the deck lists as 'dip = start end depth hold recovery', with the supply at its first release."""
+    rising = triangle_threshold(triangle, events, "rising_v")
+    windows = events.get("dip")
+    if not windows:
+        raise MeasureError("the deck lists no dips")
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    dips = []
+    for values in windows:
+        if len(values) != 5 or not values[0] < values[1]:
+            raise MeasureError(f"dip {values} is not 'start end depth hold recovery'")
+        start, end, depth, hold, recovery = values
+        if not time[0] <= start < end <= time[-1]:
+            raise MeasureError(f"dip window {start:g} to {end:g} s is outside the waveform")
+        if not is_released(time, rst_n, vdd, start):
+            raise MeasureError(f"rst_n is not released when the dip at {start:g} s starts")
+        inside = (time >= start) & (time <= end)
+        if abs(np.min(vdd[inside]) - depth) > LEVEL_TOLERANCE_V:
+            raise MeasureError(f"the dip at {start:g} s does not reach {depth:g} V")
+        below = np.nonzero(inside & (vdd < POWERUP_START_V))[0]
+        if not len(below):
+            raise MeasureError(f"the dip at {start:g} s stays above {POWERUP_START_V:g} V")
+        try:
+            release = first_release_after_start(wave, end, after=time[below[-1]])
+        except MeasureError as error:
+            raise MeasureError(f"dip at {start:g} s: {error}") from None
+        dips.append({"start": start, "depth": depth, "hold": hold, "recovery": recovery,
+                     "release_v": release, "margin_mv": 1e3 * (release - rising)})
+    return rising, dips
+
+
+def deep_dip(wave, events, triangle):
+    """Worst release after the deep dips, against the rising threshold of the same deck."""
+    rising, dips = dip_releases(wave, events, triangle)
+    worst = min(dips, key=lambda dip: dip["margin_mv"])
+    return {"margin_mv": worst["margin_mv"], "release_v": worst["release_v"], "rising_v": rising,
+            "dips": len(dips)}
+
+
+def plateau(wave, events, triangle):
+    """Releases while the supply rests just below the falling threshold of the same deck."""
+    falling = triangle_threshold(triangle, events, "falling_v")
+    level = event(events, "plateau_v")
+    if abs(level - (falling - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"plateau {level:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {falling:g} V")
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    edge, end = event(events, "t_edge"), event(events, "t_plateau_end")
+    if not time[0] < edge < end <= time[-1]:
+        raise MeasureError(f"plateau {edge:g} to {end:g} s is outside the waveform")
+    resting = (time >= edge) & (time <= end)
+    if np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"the supply does not rest at {level:g} V")
+    start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    count = len(edges_between(edges, start, end, rising=True))
+    if is_released(time, rst_n, vdd, start):
+        count += 1
+    return {"releases": count, "plateau_v": level, "falling_v": falling}
+
+
 def detect(wave, events):
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     step = event(events, "t_step")
@@ -312,6 +389,8 @@ FIGURES = {
     "powerup": powerup,
     "powerup_mid": powerup_mid,
     "dip": dip,
+    "deep_dip": deep_dip,
+    "plateau": plateau,
     "detect": detect,
     "wakeup": wakeup,
     "idd": idd,
@@ -320,12 +399,21 @@ FIGURES = {
 }
 
 
+TRIANGLE_RUNS = {"deep_dip", "plateau"}  # also read the deck's first run, triangle.txt
+
+
+def inputs(kind, folder):
+    wave = read_wave(os.path.join(folder, "wave.txt"))
+    events = read_events(os.path.join(folder, "events.txt"))
+    if kind in TRIANGLE_RUNS:
+        return wave, events, read_wave(os.path.join(folder, "triangle.txt"))
+    return wave, events
+
+
 def measure(kind, folder):
     if kind not in FIGURES:
         raise MeasureError(f"unknown figure set {kind}")
-    wave = read_wave(os.path.join(folder, "wave.txt"))
-    events = read_events(os.path.join(folder, "events.txt"))
-    return FIGURES[kind](wave, events)
+    return FIGURES[kind](*inputs(kind, folder))
 
 
 def main(argv):
@@ -343,6 +431,11 @@ def main(argv):
             print(f"measure: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+    if argv[1] == "deep_dip":
+        for dip in dip_releases(*inputs("deep_dip", folder))[1]:
+            print(f"# dip at {1e3 * dip['start']:.3f} ms to {dip['depth']:.2f} V for {1e6 * dip['hold']:.0f} us, "
+                  f"back in {1e6 * dip['recovery']:.0f} us: released at {dip['release_v']:.4f} V, "
+                  f"margin {dip['margin_mv']:.1f} mV")
     if argv[1] == "function":
         for when, rising, level in reset_events(read_wave(os.path.join(folder, "wave.txt"))):
             print(f"# rst_n {'released' if rising else 'asserted'} at {1e3 * when:.4f} ms, vdd {level:.4f} V")

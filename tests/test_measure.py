@@ -191,6 +191,137 @@ def test_dip_without_dip_fails(tmp_path):
         measure.measure("dip", tmp_path)
 
 
+# THRESHOLDS OF THE DECK'S OWN TRIANGLE
+
+def write_triangle(folder, falling=1.000, rising=1.035):
+    time, vdd, half = triangle()
+    rst_n = comparator_reset(vdd, falling, rising)
+    write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [])
+    os.replace(folder / "wave.txt", folder / "triangle.txt")
+    return [("t_fall", 0), ("t_turn", half), ("t_end", 2 * half)]
+
+
+# DEEP DIPS
+
+def deep_dip_wave(releases, depth=0.3):
+    """One dip a millisecond, each released at its own supply level on a 100 us recovery (None: never)."""
+    period = 1e-3
+    time = np.linspace(0, period * len(releases), 20001 * len(releases))
+    index = np.minimum((time // period).astype(int), len(releases) - 1)
+    phase = time - index * period
+    vdd = np.interp(phase, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, period], [1.2, 1.2, depth, depth, 1.2, 1.2])
+    level = np.array([np.inf if release is None else release for release in releases])[index]
+    low = (phase > 0.1e-3) & ((phase < 0.16e-3) | (vdd < level))
+    rst_n = np.where(low, 0.0, vdd)
+    windows = [("dip", f"{period * index} {period * (index + 1)} {depth} 50e-6 100e-6")
+               for index in range(len(releases))]
+    return time, vdd, rst_n, windows
+
+
+def write_deep_dip(folder, releases, rising_echo=1.035, depth=0.3):
+    events = write_triangle(folder) + [("rising_v", rising_echo)]
+    time, vdd, rst_n, windows = deep_dip_wave(releases, depth)
+    write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events + windows)
+    return time, vdd, rst_n
+
+
+def test_deep_dip_worst_margin_known_answer(tmp_path):
+    write_deep_dip(tmp_path, [1.10, 1.06, 1.08])
+    figures = measure.measure("deep_dip", tmp_path)
+    assert figures["rising_v"] == pytest.approx(1.035, abs=1e-3)
+    assert figures["margin_mv"] == pytest.approx(25, abs=1.0)
+    assert figures["release_v"] == pytest.approx(1.06, abs=1e-3)
+    assert figures["dips"] == 3
+
+
+def test_deep_dip_worst_in_either_order(tmp_path):
+    write_deep_dip(tmp_path, [1.06, 1.10])
+    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(25, abs=1.0)
+    write_deep_dip(tmp_path, [1.10, 1.06])
+    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(25, abs=1.0)
+
+
+def test_deep_dip_early_release_is_negative(tmp_path):
+    write_deep_dip(tmp_path, [1.10, 0.95])
+    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(-85, abs=1.0)
+
+
+def test_deep_dip_without_release_fails(tmp_path):
+    write_deep_dip(tmp_path, [1.10, None])
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+
+
+def test_deep_dip_stale_threshold_fails(tmp_path):
+    write_deep_dip(tmp_path, [1.10], rising_echo=1.000)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+
+
+def test_deep_dip_missing_input_fails(tmp_path):
+    time, vdd, rst_n = write_deep_dip(tmp_path, [1.10])
+    (tmp_path / "triangle.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+    for events in ([], [("rising_v", 1.035)]):
+        write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, write_triangle(tmp_path) + events)
+        with pytest.raises(MeasureError):
+            measure.measure("deep_dip", tmp_path)
+
+
+def test_deep_dip_garbled_window_fails(tmp_path):
+    time, vdd, rst_n = write_deep_dip(tmp_path, [1.10])
+    events = write_triangle(tmp_path) + [("rising_v", 1.035), ("dip", "1e-3 0 0.3 50e-6 100e-6")]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+
+
+# PLATEAU
+
+def write_plateau(folder, rst_n_at, falling_echo=1.000, plateau_echo=0.980, level=0.980):
+    events = write_triangle(folder) + [("falling_v", falling_echo), ("plateau_v", plateau_echo),
+                                       ("t_edge", 10e-6), ("t_plateau_end", 1.01e-3)]
+    time = np.linspace(0, 1.01e-3, 10101)
+    vdd = np.clip(time / 10e-6, 0, 1) * level
+    write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n_at(time, vdd)}, events)
+
+
+def test_plateau_counts_releases(tmp_path):
+    write_plateau(tmp_path, lambda time, vdd: 0 * vdd)
+    figures = measure.measure("plateau", tmp_path)
+    assert figures["releases"] == 0
+    assert figures["plateau_v"] == pytest.approx(0.980, abs=1e-4)
+    write_plateau(tmp_path, lambda time, vdd: np.where(time > 0.5e-3, vdd, 0.0))
+    assert measure.measure("plateau", tmp_path)["releases"] == 1
+    write_plateau(tmp_path, lambda time, vdd: np.where((time > 0.2e-3) & (time < 0.3e-3) | (time > 0.6e-3), vdd, 0.0))
+    assert measure.measure("plateau", tmp_path)["releases"] == 2
+
+
+def test_plateau_released_through_the_edge_counts(tmp_path):
+    write_plateau(tmp_path, lambda time, vdd: vdd)
+    assert measure.measure("plateau", tmp_path)["releases"] == 1
+
+
+def test_plateau_stale_or_wrong_level_fails(tmp_path):
+    for echoes in ({"falling_echo": 0.950, "plateau_echo": 0.930, "level": 0.930},
+                   {"plateau_echo": 1.020, "level": 1.020},
+                   {"level": 0.990}):
+        write_plateau(tmp_path, lambda time, vdd: 0 * vdd, **echoes)
+        with pytest.raises(MeasureError):
+            measure.measure("plateau", tmp_path)
+
+
+def test_plateau_missing_triangle_fails(tmp_path):
+    write_plateau(tmp_path, lambda time, vdd: 0 * vdd)
+    (tmp_path / "triangle.txt").write_text("time v(vdd) v(rst_n)\n0 1.2 1.2\n1e-6 1.2 garbled\n")
+    with pytest.raises(MeasureError):
+        measure.measure("plateau", tmp_path)
+    (tmp_path / "triangle.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.measure("plateau", tmp_path)
+
+
 # DETECTION AND WAKE-UP
 
 def test_detect_delay_known_answer(tmp_path):
