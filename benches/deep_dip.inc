@@ -25,7 +25,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 meas tran rising_v find v(vdd) when v(rst_n)=0.5 rise=1 from=$&t_turn
 set wr_singlescale
 set wr_vecnames

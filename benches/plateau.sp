@@ -18,7 +18,7 @@ vpd pd_drive 0 0
 
 .control
 save v(vdd) v(rst_n)
-tran 2u $&t_end 0 2u
+tran 2u $&t_end 0 0.5u
 meas tran falling_v find v(vdd) when v(rst_n)=0.5 fall=1 from=$&t_fall
 let plateau = falling_v - 0.02
 set wr_singlescale
@@ -37,7 +37,7 @@ reset
 alter rsupply r=1e12
 alter rplateau r=10
 save v(vdd) v(rst_n) v(xramis.sleep) v(xramis.cmp) v(xramis.xout.rdone) v(xramis.xout.wcap)
-tran 1u $&t_plateau_end 0 1u
+tran 1u $&t_plateau_end 0 0.5u
 wrdata wave.txt v(vdd) v(rst_n) v(xramis.sleep) v(xramis.cmp) v(xramis.xout.rdone) v(xramis.xout.wcap)
 echo "t_edge = $&t_edge" >> events.txt
 echo "t_plateau_end = $&t_plateau_end" >> events.txt
