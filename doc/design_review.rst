@@ -150,16 +150,20 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - A deep-dip detector in ramis_out keeps the supply level of before the dip on a capacitor. When vdd
        falls about a PMOS threshold below it, it empties hsense and both timer capacitors, so a deep dip
        restarts the sequence as a power-up does. The wake-up timer is also reset while the comparator
-       reads "supply low". The row of dips at 0.15, 0.3 and 0.45 V is not built yet.
-     - dip_recovery, function_typical, deep-dip-rows pending
+       reads "supply low". The rows deep_dip_150, deep_dip_300 and deep_dip_450 (cold at ss_cold, hot at
+       tt and 70 C) dip four times each and find no release below the rising threshold that the deck
+       measures. The detector itself barely acts (mem follows vdd down on a 10 us edge), so after 50 us
+       dips to 0.3 and 0.45 V at ss_cold the ready timer does not restart.
+     - deep_dip rows, deep-dip-detector pending
    * - R18
      - The comparator is held only by pd, so on power-up it reads "good" before deciding, and the ready
        timer lasts about 50 us at ss_cold, not the 0.5 ms of its comment.
      - serious
      - The comparator is now held by ``sleep``, which is pd or not ready, and ready includes the hold.
-       The ready capacitor is 90 fF. The row of a plateau 20 mV below the falling threshold is not built
-       yet.
-     - powerup_100us, plateau-row pending
+       The ready capacitor is 90 fF. The rows plateau_below_falling (every corner) and
+       plateau_below_falling_hot (tt, 70 C) power up in 10 us to 20 mV below the falling threshold that
+       the deck measures and count releases over 1 ms.
+     - powerup_100us, plateau_below_falling, plateau_below_falling_hot
    * - R19
      - The pair's gate-to-cs capacitance drags vref by -3.6 % at the release after a deep excursion.
      - serious

@@ -23,27 +23,26 @@ Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rh
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/ramis.toml` by `bash .ci/run` in a clean clone, on the schematic, with no layout extracted. The run took 19 minutes on 8 cores. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from one whole run of `signoff run signoff/ramis.toml` on the schematic, with no layout extracted, in a clone of the design as it stands here. The run took about 40 minutes on 8 cores. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
-| falling_threshold | 0.924 to 1.124 V | ss_cold 0 C, ff_hot 70 C | 0.93 to 1.07 V | pending |
-| falling_threshold at typical, 27 C | 1.000 V | tt | 0.93 to 1.07 V | within limit |
-| falling_threshold_mismatch | 0.927 to 1.096 V, σ 37 mV | 24 of 30 samples | 0.93 to 1.07 V | pending |
-| hysteresis | 33.1 to 40.0 mV | 8 of 9 runs | 20 to 50 mV | pending (one run stops) |
-| hysteresis_mismatch | 32.5 to 38.5 mV | 24 of 30 samples | 20 to 50 mV | pending (six runs stop) |
-| powerup_100us | +11.1 mV | ff_hot | at least 0 | met |
-| powerup_10ms | +0.30 mV | tt (ff_hot run stops) | at least 0 | pending |
+| falling_threshold | 0.996 to 1.023 V | ss_cold 0 C, ff_hot 70 C | 0.93 to 1.07 V | met |
+| falling_threshold_mismatch | 0.948 to 1.069 V, σ 23.5 mV | 30 samples | 0.93 to 1.07 V | met |
+| hysteresis | 32.2 to 37.7 mV | tt 0 C, ff_hot 70 C | 20 to 50 mV | met |
+| hysteresis_mismatch | 31.0 to 38.0 mV | 30 samples | 20 to 50 mV | met |
+| powerup_100us | +48.0 mV | ff_hot | at least 0 | met |
+| powerup_10ms | +0.55 mV | ff_hot | at least 0 | met |
 | line_sensitivity | 8270 ppm/V | ff_hot | at most 10000 ppm/V | met |
 | line_sensitivity_typical (goal) | 5053 ppm/V | tt | at most 2000 ppm/V | missed, stretch |
-| fast_detection | 13.7 us | ss_cold | at most 10 us | pending |
-| wakeup_time | 57.6 us | ss_cold | at most 20 us | pending |
+| fast_detection | 2.41 us | tt | at most 10 us | met |
+| wakeup_time | 14.8 us | ss_cold | at most 20 us | met |
 | wakeup_held | 0 releases | every corner | 0 | met |
-| supply_current_active | 224 nA | tt | at most 450 nA | met |
-| supply_current_pd | 41.9 nA | tt | at most 60 nA | met |
+| supply_current_active | 241 nA | tt | at most 450 nA | met |
+| supply_current_pd | 49.9 nA | tt | at most 60 nA | met |
 | function_typical | 0 errors | tt | 0 | met |
-| function_corners | 1 error | ss_cold | 0 | pending |
-| comparator_stability | 0 extra edges | every corner | 0 | met |
+| function_corners | 0 errors | every corner | 0 | met |
+| comparator_stability | 0 extra edges at tt and ss_cold; the ff_hot run stops | ff_hot | 0 | pending |
 | bias_startup | 6.2 us | ss_cold | at most 10 us | met |
 | reference_startup | 72 us | ss_cold | at most 200 us | met |
 | model_agreement | not built | | at most 5 mV | pending |
@@ -53,11 +52,19 @@ Rows of our own:
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
-| dip_recovery | +1.9 mV | ss_cold | at least 0 | met |
+| function_hot_dip | 0 errors | tt, 70 C | 0 | met |
+| dip_recovery | +48.1 mV | ff_hot | at least 0 | met |
 | powerup_between_thresholds | 0 releases | every corner | 0 | met |
-| function_hot_dip | run stops with timestep too small | tt, 70 C | 0 errors | pending |
+| deep_dip_150_cold, _300_cold, _450_cold | +89.7, +14.0, +8.8 mV | ss_cold | at least 0 | met |
+| deep_dip_150_hot, _300_hot, _450_hot | +5.7, +4.7, +3.7 mV | tt, 70 C | at least 0 | met |
+| plateau_below_falling | 0 releases | every corner | 0 | met |
+| plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
 
-The reference gives 209.8 mV at tt (194.3 mV at ss_cold and 233.9 mV at ff_hot, each at its own temperature), and the hysteresis stays within 32.5 to 40.0 mV over every corner, temperature and sample because it is set by a resistor ratio. The threshold misses its window over temperature because the reference is PTAT in this kit, as `doc/reference.md` explains.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries) and compare each release with the rising threshold that the deck measures on a triangle. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp).
+
+Over 0 to 70 C the threshold moves by less than 10 mV at each corner, because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
+
+![Thresholds against temperature](doc/vfall_temp.png)
 
 ## Ports
 
@@ -80,7 +87,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, leakage keeper for power-down |
 | ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
-The whole macro draws 224 nA at tt when active and 41.9 nA in power-down (idd bench). The reference alone draws 11.0 nA at tt (ref_start bench).
+The whole macro draws 241 nA at tt when active and 49.9 nA in power-down (idd bench, the run above). The reference alone draws 11.0 nA at tt (ref_start bench).
 
 The reference is described in `doc/reference.md`, with the device sweep that chose M1 and M2. The design review of the plan is `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
 

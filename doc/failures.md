@@ -7,7 +7,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: `make vth-sweep` and benches/ref_line.sp at 0, 27 and 70 C.
 - Cause: in this kit the short device has the smaller threshold slope (about -0.80 mV/C at 0.13 um against -0.92 mV/C from 0.35 um up). Vth1 - Vth2 of a short M1 and a long M2 is therefore PTAT, as is the UT ln term. Zero TC needs an aspect ratio below 1, which leaves vref at 45 to 95 mV with 20 % to 35 % corner spread.
 - State: attempt 1 of the falling_threshold row at 0 and 70 C. We took the pair with the lowest TC of those within ±2.5 % corner spread (M1 0.3u/0.13u strips, M2 0.15u/0.5u fingers). vref moves from 196 to 230 mV over 0 to 70 C at tt (about +2300 ppm/C), so the trip point moves by about ±8 %, which is more than the ±70 mV window. The row stays pending.
-- Attempt 2, fixed: the threshold is now V_fall = c Vbe + vref/k_high. An npn13G2 heads a leg of 26 rhigh units, and a plain leg of 94 units runs beside it from the head switch, so the Thevenin source of the top is vdd - c Vbe with c = 0.783. The junction's CTAT share cancels the reference's PTAT slope, and the gain on vref errors falls from 4.8 to 2.6. A DC bench of the reference and this divider alone (benches/div_dc.sp) gives 1.002 to 1.009 V over 0 to 70 C at tt, 0.999 to 1.002 V at ss and 1.021 to 1.023 V at ff. The whole-circuit trip bench gives 0.996 to 1.023 V over the three corners at 0, 27 and 70 C, and 0.948 to 1.067 V with σ 25.1 mV over 30 mismatch samples (schematic, the whole run of the configuration).
+- Attempt 2, fixed: the threshold is now V_fall = c Vbe + vref/k_high. An npn13G2 heads a leg of 26 rhigh units, and a plain leg of 94 units runs beside it from the head switch, so the Thevenin source of the top is vdd - c Vbe with c = 0.783. The junction's CTAT share cancels the reference's PTAT slope, and the gain on vref errors falls from 4.8 to 2.6. A DC bench of the reference and this divider alone (benches/div_dc.sp) gives 1.002 to 1.009 V over 0 to 70 C at tt, 0.999 to 1.002 V at ss and 1.021 to 1.023 V at ff. The whole-circuit trip bench gives 0.996 to 1.023 V over the three corners at 0, 27 and 70 C, and 0.948 to 1.069 V with σ 23.5 mV over 30 mismatch samples (schematic, the whole run of the configuration).
 
 ## Reference start-up switched itself off on a fast edge
 
@@ -44,7 +44,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: most whole-circuit benches, always with "trouble with node vdd", at times that moved with any small change of the netlist or of the tolerances.
 - What we tried: `reltol` from 1e-3 to 1e-5, `gmin`, `trtol`, `vntol`, KLU and the trapezoidal method each cleared some runs and broke others. Replacing every rhigh by an ideal resistor cleared most runs, so the r3_cmc resistor model takes part. A 0 V ammeter in series with the macro supply, the ready detector's switched load and the first hold inverter supplied from the diode stack each made failures more frequent.
 - Fix: the supply current is read at the source, the ready detector has no switched load, the hold inverter is supplied from vdd, and the runs use backward Euler (`method=gear maxord=1`) with `reltol=1e-6`, `cshunt=1e-16` and `rshunt=1e14`. The shunts add 0.1 fF and 1e14 ohm at every node, far below the junction and wire loads and the leakage currents of the design. The hold inverter from vdd costs about 19 nA of crowbar current at tt, in power-down too.
-- State: open. In the whole run with these settings, 9 of 74 runs still stop (tt at 70 C for trip and function, 6 mismatch samples of trip, powerup_10ms at ff_hot). The rows that they feed are pending. The next step is to find the device whose evaluation breaks, with the failing runs kept as cases.
+- State: superseded by the entry on the NaN at the Schmitt flip, which names the cause. At the time, with these settings, 9 of 74 runs still stopped (tt at 70 C for trip and function, 6 mismatch samples of trip, powerup_10ms at ff_hot). The failing runs were kept as cases.
 
 ## Supply step kicks the reference down
 
@@ -89,7 +89,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Found: with `set ngdebug` ngspice reports "node vdd is nan" ten times before the stop, so the step shrinks because every Newton retry starts from a NaN, not because of the error estimate. At that instant vdiv is 60 uV below vref, the comparator output passes 0.33 V and the Schmitt trigger starts to regenerate. The kit's r3_cmc rebuilt with NaN checks on its currents and charges reports none, and a DC sweep of one rhigh over ±60 V gives no NaN, so the resistor passes the NaN on but does not make it. The stop depends on the step sequence: 3 of 12 and 3 of 24 maxstep values stopped, and reltol of 2e-6 or 5e-7 did not help.
 - Case: tests/cases/timestep_trip_tt70.sp restarts the run from its node voltages at 2.50 ms and stops after 20.6 us, in under 2 s.
 - Found later: a PSP103 build (openvaf-r, from the kit's Verilog-A) that prints any NaN or infinite current or charge prints none in the case deck. The same build printing terminal voltages above 3 V shows the Newton iterate itself going astray. The first failing iterate puts okraw and sx, the Schmitt nodes, at about 125 V, and the comparator output near 1500 V, before anything is NaN. PSP103 as compiled for ngspice has no voltage limiting, unlike ngspice's own MOS models, so a Newton step taken from a long time step across a regenerating node can land tens of volts away. ngspice then retries the shorter step from that last iterate, because an OSDI device reads its voltages from the previous iterate and has no predictor, and the junction currents at such voltages end in NaN.
-- Fix: two parts. The Schmitt trigger loses its feedback pair, so the only regenerating loop left is the divider's hysteresis tap, which passes through the slow comparator (the tap already gives 31 to 38 mV of hysteresis). Every whole-circuit deck takes internal steps of 0.5 us at most, so the first step over an event is short. The four runs of the whole configuration that still stopped with the Schmitt pair gone (powerup_10ms and powerup_mid at ss_cold, function at tt, cmp_stability at ss_cold) were rerun from their decks with half and a quarter of the old maximum step. Each of the first three finished both times, in about the same time as the stopped run.
+- Fix: two parts. The Schmitt trigger loses its feedback pair, so the only regenerating loop left is the divider's hysteresis tap, which passes through the slow comparator (the tap already gives 31 to 38 mV of hysteresis). Every whole-circuit deck takes internal steps of 0.5 us at most, so the first step over an event is short. The four runs of the whole configuration that still stopped with the Schmitt pair gone (powerup_10ms and powerup_mid at ss_cold, function at tt, cmp_stability at ss_cold) were rerun from their decks with half and a quarter of the old maximum step. Each of the first three finished both times, in about the same time as the stopped run. In the whole run of the configuration that followed, with every later change of the circuit, one run stopped: cmp_stability at ff_hot, 28 us into its power-up ramp. That deck runs at reltol 1e-4 to stay within minutes, and at 1e-6 its ss_cold run did not end within 29 minutes, so comparator_stability stays pending.
 
 ## Comparator drags vref at release after power-down
 

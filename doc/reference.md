@@ -80,7 +80,7 @@ The plot shows the reference and divider alone at DC (benches/div_dc.sp, schemat
 | ss | 0.999 to 1.003 |
 | ff | 1.021 to 1.023 |
 
-The whole-circuit trip bench gives 0.996 to 1.023 V over the same corners at 0, 27 and 70 C, and 0.948 to 1.067 V with σ 25.1 mV over 30 mismatch samples at tt (schematic, the whole run of signoff/ramis.toml). Most of that σ is the reference's M1 of 0.16 um2, for which an earlier mismatch run of the reference gave σ(vref) 8.3 mV.
+The whole-circuit trip bench gives 0.996 to 1.023 V over the same corners at 0, 27 and 70 C, and 0.948 to 1.069 V with σ 23.5 mV over 30 mismatch samples at tt (schematic, the whole run of signoff/ramis.toml). Most of that σ is the reference's M1 of 0.16 um2, for which an earlier mismatch run of the reference gave σ(vref) 8.3 mV.
 
 ## Start-up
 
@@ -90,4 +90,4 @@ The start-up senses x rather than vref. On a 1 us supply edge the load gate coup
 
 - The TC of about +2300 ppm/C moves vref by 34 mV from 0 to 70 C. The junction leg of the divider cancels it in the threshold (section Threshold), but vref itself stays PTAT.
 - The LS goal of 2000 ppm/V at tt is missed (5053 ppm/V), and ff at 0 C exceeds 10000 ppm/V. vref moves about 11 mV per e-fold of current, because the subthreshold slope of the 0.13 um M1 is poorer than that of M2. M3 has only about 50 mV of Vds.
-- σ(vref) is about 8 mV, so the threshold's σ is 25 mV. A larger pair (doc/failures.md) cut σ(vref) to 3.2 mV but broke the line sensitivity at ff_hot.
+- σ(vref) is about 8 mV, so the threshold's σ is 23.5 mV. A larger pair (doc/failures.md) cut σ(vref) to 3.2 mV but broke the line sensitivity at ff_hot.
