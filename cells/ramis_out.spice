@@ -31,11 +31,12 @@ xhup vdd holdx cap_cmim w=4.5u l=4.5u
 * restarts the sequence as a power-up does, whatever the level that vdd reaches.
 * 1u/1u: diode that charges mem with the supply
 xkd mem mem vdd mem sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 20 fF holds mem for a 500 us dip
+* 20 fF. On a 10 us falling edge mem follows vdd down, so kill rises only for the deepest
+* dips at ss_cold (deep_dip benches); the detector is an open item.
 xkc mem vss cap_cmim w=3.6u l=3.6u
 * 1u/0.13u: turns on once vdd is a threshold below mem
 xkp kill vdd mem mem sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.15u/4u: empties kill once vdd is back; weak at a dipped gate, so xkp wins there
+* 0.15u/4u: empties kill once vdd is back
 xkn kill vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.3u/0.5u: discharge hsense and the timers
 xkh hsense kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
