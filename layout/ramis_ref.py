@@ -45,7 +45,10 @@ def place(cell, x, y):
 
 
 def pcell(name, **params):
-    return layout.create_cell(name, "SG13_dev", params)
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"no {name} in SG13_dev: run KLayout with KLAYOUT_PATH set to the kit's klayout folder")
+    return cell
 
 
 def shapes_of(cell, layer):
@@ -71,14 +74,14 @@ def riser(x, low, high, net=None, track=None):
 
 
 class Device:
-    def __init__(self, nets, x, **params):
+    def __init__(self, nets, x, **params):  # nets: source, gate, drain
         self.cell = pcell("nmos", **{key: str(value) for key, value in params.items()})
         self.source, self.gate, self.drain = nets.split()
         self.x = x
         extent = self.cell.dbbox()
         self.width = extent.width()
-        self.poly_top = extent.top
-        self.poly_bottom = extent.bottom
+        self.high = extent.top
+        self.low = extent.bottom
         self.below, self.above = {self.source}, {self.gate, self.drain}
 
     def draw(self, base, below, above):
@@ -86,7 +89,7 @@ class Device:
         strips = [strip.moved(self.x, base) for strip in shapes_of(self.cell, METAL1)]
 
         # gate bar over the finger ends
-        bar_bottom = base + self.poly_top
+        bar_bottom = base + self.high
         box(GATPOLY, strips[0].left - 0.07, bar_bottom, strips[-1].right + 0.07, bar_bottom + BAR)
         contact = bar_bottom + BAR / 2
 
@@ -102,14 +105,14 @@ class Device:
 
 
 class Capacitor:
-    def __init__(self, nets, x, size):
+    def __init__(self, nets, x, size):  # nets: top plate, bottom plate
         self.cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
         self.top_net, self.bottom_net = nets.split()
         self.x = x
         self.plate = size + 1.2
         self.width = self.plate
-        self.poly_top = self.plate + 1.8
-        self.poly_bottom = 0.0
+        self.high = self.plate + 1.8
+        self.low = 0.0
         self.below, self.above = set(), {self.top_net, self.bottom_net}
 
     def draw(self, base, below, above):
@@ -126,7 +129,7 @@ class Capacitor:
         box(TOPMETAL1, upper.x - 0.9, edge - 1.0, upper.x + 0.9, edge + 2.5)
         place(pcell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=1, vn_rows=1), upper.x, upper.y)
 
-        # the stack's inner pads are under the minimum metal area
+        # widen the stacks' inner pads to the minimum metal area
         for point, net in ((bottom, self.bottom_net), (upper, self.top_net)):
             for layer in (METAL2, METAL3, METAL4):
                 square(layer, point.x, point.y, 0.4)
@@ -202,9 +205,9 @@ for band in bands:
 
     # base of the band, its lowest track clear of the tie row
     nearest_below = y + TIE_HEIGHT + 0.5 + TRACK_WIDTH / 2 + TRACK_PITCH * (len(below_nets) - 1)
-    base = nearest_below + 0.45 - min(part.poly_bottom for part in band)
+    base = nearest_below + 0.45 - min(part.low for part in band)
     below = {net: nearest_below - TRACK_PITCH * number for number, net in enumerate(below_nets)}
-    lowest_above = base + max(part.poly_top for part in band) + BAR + 0.35
+    lowest_above = base + max(part.high for part in band) + BAR + 0.35
     above = {net: lowest_above + TRACK_PITCH * number for number, net in enumerate(above_nets)}
 
     for part in band:
