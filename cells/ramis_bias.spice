@@ -5,15 +5,15 @@ xmp1 nbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmp2 pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit source, diode
 
 * NMOS PAIR, K = 8
-xmn1 nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; W/L 1 keeps 10 nA in weak inversion
-xmn2a nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2b nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2c nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2d nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2e nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2f nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2g nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
-xmn2h nk nbias ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; eight copies of xmn1
+xmn1 nbias nbias vss vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; W/L 1 keeps 10 nA in weak inversion, 4 um long so DIBL in xmn2 moves the current under 10 % from 0.85 to 1.26 V
+xmn2a nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2b nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2c nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2d nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2e nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2f nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2g nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
+xmn2h nk nbias ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; eight copies of xmn1
 xmsw pbias pdb nk vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wide, so its drop stays a few mV
 
 * DEGENERATION
