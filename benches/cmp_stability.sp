@@ -20,8 +20,9 @@ vpd pd_drive 0 0
 .control
 save v(vdd) v(xramis.cmp) v(xramis.vref) v(xramis.vdiv) v(xramis.ok)
 
-* A looser tolerance keeps this run within minutes. The figure counts edges, not levels.
-option reltol=1e-4
+* 1e-5 keeps this run to about 3 minutes, and the figure counts edges, not levels. At 1e-4 the
+* ff_hot run stopped in the power-up ramp.
+option reltol=1e-5
 tran 2u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames

@@ -122,3 +122,10 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: cmp_stability with the corrected supply noise (8.3 mV), 2 to 6 extra comparator edges at every corner.
 - Cause: the divider's hysteresis tap followed ok, which also waits for the wake-up timer. At the rising threshold the comparator therefore ran without hysteresis for the timer's 6 us, noise toggled it, and each toggle restarted the timer.
 - Fix: the tap now follows okraw and rdone and holdb, so it switches on the comparator's own decision once the ready timer has ended. With the earlier comparator this let a vref drag at the end of the ready timer latch a release between the thresholds at ss_cold (powerup_between_thresholds, one release). With the held common source of the comparator that drag is gone, and the same run gives no release.
+
+## Stability run stopped at ff_hot
+
+- Seen in: cmp_stability at ff_hot in the whole run, "timestep too small" at 28 us in the power-up ramp, at the deck's reltol of 1e-4. Every other deck passes the same ramp at 1e-6.
+- Tried: 3e-5 and 1e-5 on the stopped deck. Both finished at ff_hot with 0 extra edges, in 107 s and 176 s.
+- Cause: with the looser tolerance the Newton iterate of the PSP103 devices wanders far enough in the ramp to meet the excursion of the entry on the NaN at the Schmitt flip. A tighter tolerance keeps the accepted steps nearer the solution.
+- Fix: the deck runs at 1e-5. tt, ss_cold and ff_hot each finish in about 3 minutes with 0 extra edges (signoff sim, schematic).
