@@ -10,7 +10,7 @@ import numpy as np
 RELEASE_LEVEL = 0.5  # rst_n above vdd/2 counts as released
 POWERUP_START_V = 0.6  # the specification's power-up row starts here
 AGREEMENT_V = 2e-3  # a threshold the deck echoes against the same one read from its triangle run
-PLATEAU_BELOW_V = 0.020  # plateau under the falling threshold
+PLATEAU_BELOW_V = 0.020  # plateau and wake-up level under the falling threshold
 LEVEL_TOLERANCE_V = 1e-3  # a supply level the deck set against the waveform
 
 
@@ -176,6 +176,16 @@ def trip(wave, events):
     return {"falling_v": falling, "rising_v": rising, "hysteresis_mv": 1e3 * (rising - falling)}
 
 
+def cs_drag(wave, events):
+    """Rising threshold after the triangle to 0.7 V, against both thresholds of the first triangle."""
+    falling, rising = trip_thresholds(
+        wave, event(events, "t_fall"), event(events, "t_turn"), event(events, "t_top"))
+    deep_falling, deep_rising = trip_thresholds(
+        wave, event(events, "t_top"), event(events, "t_deep_turn"), event(events, "t_end"))
+    return {"falling_v": falling, "rising_v": rising, "deep_rising_v": deep_rising,
+            "shift_mv": 1e3 * (deep_rising - rising), "hysteresis_mv": 1e3 * (deep_rising - falling)}
+
+
 def first_release_after_start(wave, end, after=None):
     """Supply at the first release once vdd has passed 0.6 V; already high there counts as 0.6 V."""
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
@@ -219,16 +229,16 @@ def powerup_mid(wave, events):
     return {"releases": count, "v_mid": level}
 
 
-def dip(wave, events):
-    """Supply at the first release after a deep dip, less the rising threshold the deck measured."""
+def dip(wave, events, triangle):
+    """Supply at the first release after a deep dip, less the rising threshold of the deck's own triangle."""
+    rising = triangle_threshold(triangle, events, "rising_v")
     time, vdd = wave["time"], column(wave, "v(vdd)")
-    rising = event(events, "rising_v")
     start, end = event(events, "t_dip"), event(events, "t_dip_end")
     below = np.nonzero((time > start) & (vdd < POWERUP_START_V))[0]
     if not len(below):
         raise MeasureError("the supply never dips below 0.6 V")
     release = first_release_after_start(wave, end, after=time[below[-1]])
-    return {"release_v": release, "margin_mv": 1e3 * (release - rising)}
+    return {"release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
 
 
 def triangle_threshold(triangle, events, name):
@@ -317,7 +327,12 @@ def detect(wave, events):
     return {"delay_us": 1e6 * (asserts[0] - step)}
 
 
-def wakeup(wave, events):
+def wakeup(wave, events, triangle):
+    """Wake-up time at vdd, and releases that a wake-up at 0.9 V or just below the falling threshold lets through."""
+    falling = triangle_threshold(triangle, events, "falling_v")
+    near = event(events, "near_v")
+    if abs(near - (falling - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"wake-up level {near:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {falling:g} V")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
 
@@ -328,14 +343,20 @@ def wakeup(wave, events):
     releases = edges_between(edges, start, end, rising=True)
     if not releases:
         raise MeasureError("rst_n never releases after power-down at vdd")
-    withdrawn = len(edges_between(edges, releases[0], end, rising=False))
+    wrong = len(edges_between(edges, releases[0], end, rising=False))
 
-    # release at 0.9 V
-    low_start, low_end = event(events, "t_wake_low"), event(events, "t_wake_low_end")
-    wrong = len(edges_between(edges, low_start, low_end, rising=True))
-    if is_released(time, rst_n, vdd, low_start):
-        wrong += 1
-    return {"valid_us": 1e6 * (releases[0] - start), "wrong_releases": withdrawn + wrong}
+    # releases at 0.9 V and just below the falling threshold
+    for name, level in (("t_wake_low", None), ("t_wake_near", near)):
+        low_start, low_end = event(events, name), event(events, name + "_end")
+        if not time[0] < low_start < low_end <= time[-1]:
+            raise MeasureError(f"wake-up {low_start:g} to {low_end:g} s is outside the waveform")
+        resting = (time >= low_start) & (time <= low_end)
+        if level is not None and np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
+            raise MeasureError(f"the supply does not rest at {level:g} V during the wake-up at {low_start:g} s")
+        wrong += len(edges_between(edges, low_start, low_end, rising=True))
+        if is_released(time, rst_n, vdd, low_start):
+            wrong += 1
+    return {"valid_us": 1e6 * (releases[0] - start), "wrong_releases": wrong, "near_v": near}
 
 
 def idd(wave, events):
@@ -345,10 +366,19 @@ def idd(wave, events):
     return {"active_na": 1e9 * active, "pd_na": 1e9 * down}
 
 
-def function(wave, events):
-    """Wrong reset states in the windows the deck lists as 'window = start end level'."""
+def function(wave, events, triangle):
+    """Wrong reset states in the windows the deck lists as 'window = start end level'.
+
+    A 'low_until_rising = start' window ends where the supply first reaches the rising threshold of
+    the deck's own triangle run.
+    """
+    rising = triangle_threshold(triangle, events, "rising_v")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
-    windows = events.get("window")
+    windows = list(events.get("window", []))
+    for values in events.get("low_until_rising", []):
+        if len(values) != 1:
+            raise MeasureError(f"low_until_rising {values} is not one start time")
+        windows.append([values[0], first_crossing(time, vdd, rising, rising=True, after=values[0]), 0.0])
     if not windows:
         raise MeasureError("the deck lists no windows")
     errors = 0
@@ -362,7 +392,7 @@ def function(wave, events):
         high = rst_n[inside] > RELEASE_LEVEL * vdd[inside]
         if np.any(high != bool(level)):
             errors += 1
-    return {"errors": errors}
+    return {"errors": errors, "rising_v": rising}
 
 
 def reset_events(wave):
@@ -386,6 +416,7 @@ def cmp_stability(wave, events):
 
 FIGURES = {
     "trip": trip,
+    "cs_drag": cs_drag,
     "powerup": powerup,
     "powerup_mid": powerup_mid,
     "dip": dip,
@@ -399,7 +430,7 @@ FIGURES = {
 }
 
 
-TRIANGLE_RUNS = {"deep_dip", "plateau"}  # also read the deck's first run, triangle.txt
+TRIANGLE_RUNS = {"dip", "deep_dip", "plateau", "wakeup", "function"}  # also read the deck's first run, triangle.txt
 
 
 def inputs(kind, folder):

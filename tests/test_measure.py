@@ -89,6 +89,38 @@ def test_trip_never_asserts_fails(tmp_path):
 
 # POWER-UP
 
+def double_triangle(deep_rising):
+    time, vdd, half = triangle()
+    deep_time, deep_vdd, deep_half = triangle(bottom=0.7)
+    first = comparator_reset(vdd, 1.000, 1.035)
+    second = comparator_reset(deep_vdd, 1.000, deep_rising)
+    events = [("t_fall", 0), ("t_turn", half), ("t_top", 2 * half),
+              ("t_deep_turn", 2 * half + deep_half), ("t_end", 2 * half + 2 * deep_half)]
+    columns = {"time": np.concatenate([time, deep_time[1:] + 2 * half]),
+               "v(vdd)": np.concatenate([vdd, deep_vdd[1:]]),
+               "v(rst_n)": np.concatenate([first, second[1:]])}
+    return columns, events
+
+
+def test_cs_drag_known_shift(tmp_path):
+    for deep_rising in (1.020, 1.050):
+        columns, events = double_triangle(deep_rising)
+        write(tmp_path, columns, events)
+        figures = measure.measure("cs_drag", tmp_path)
+        assert figures["shift_mv"] == pytest.approx(1e3 * (deep_rising - 1.035), abs=0.3)
+        assert figures["hysteresis_mv"] == pytest.approx(1e3 * (deep_rising - 1.000), abs=0.3)
+
+
+def test_cs_drag_no_release_after_deep_leg_fails(tmp_path):
+    columns, events = double_triangle(1.3)
+    write(tmp_path, columns, events)
+    with pytest.raises(MeasureError):
+        measure.measure("cs_drag", tmp_path)
+    write(tmp_path, *double_triangle(1.020)[:1], events[:-1])
+    with pytest.raises(MeasureError):
+        measure.measure("cs_drag", tmp_path)
+
+
 def powerup_wave(release_at, high_at_start=False):
     time = np.linspace(0, 3e-3, 30001)
     ramp = np.clip(time / 100e-6, 0, 1) * 1.2
@@ -162,31 +194,46 @@ def dip_wave(release_at, stay_high=False):
     return time, vdd, rst_n
 
 
-DIP_EVENTS = [("rising_v", 1.04), ("t_dip", 0.1e-3), ("t_dip_end", 1e-3)]
+DIP_WINDOW = [("t_dip", 0.1e-3), ("t_dip_end", 1e-3)]
+
+
+def write_dip(folder, wave, rising_echo=1.035):
+    events = write_triangle(folder) + [("rising_v", rising_echo)] + DIP_WINDOW
+    time, vdd, rst_n = wave
+    write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
 
 
 def test_dip_margin_known_answer(tmp_path):
-    time, vdd, rst_n = dip_wave(1.10)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
-    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(60, abs=1.0)
+    write_dip(tmp_path, dip_wave(1.10))
+    figures = measure.measure("dip", tmp_path)
+    assert figures["margin_mv"] == pytest.approx(65, abs=1.0)
+    assert figures["rising_v"] == pytest.approx(1.035, abs=2e-3)
 
 
 def test_dip_early_release_is_negative(tmp_path):
-    time, vdd, rst_n = dip_wave(0.95)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
-    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(-90, abs=1.0)
+    write_dip(tmp_path, dip_wave(0.95))
+    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(-85, abs=1.0)
 
 
 def test_dip_high_through_recovery_counts_at_start(tmp_path):
-    time, vdd, rst_n = dip_wave(1.10, stay_high=True)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, DIP_EVENTS)
+    write_dip(tmp_path, dip_wave(1.10, stay_high=True))
     assert measure.measure("dip", tmp_path)["release_v"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_dip_without_dip_fails(tmp_path):
     time = np.linspace(0, 1e-3, 1001)
     vdd = np.full_like(time, 1.2)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": vdd}, DIP_EVENTS)
+    write_dip(tmp_path, (time, vdd, vdd))
+    with pytest.raises(MeasureError):
+        measure.measure("dip", tmp_path)
+
+
+def test_dip_stale_or_missing_threshold_fails(tmp_path):
+    write_dip(tmp_path, dip_wave(1.10), rising_echo=0.95)
+    with pytest.raises(MeasureError):
+        measure.measure("dip", tmp_path)
+    write_dip(tmp_path, dip_wave(1.10))
+    (tmp_path / "triangle.txt").unlink()
     with pytest.raises(MeasureError):
         measure.measure("dip", tmp_path)
 
@@ -332,38 +379,65 @@ def test_detect_delay_known_answer(tmp_path):
     assert measure.measure("detect", tmp_path)["delay_us"] == pytest.approx(7.0, abs=0.05)
 
 
-def wakeup_wave(release_delay, withdraw=False, low_release=False):
-    time = np.linspace(0, 1e-3, 100001)
-    vdd = np.where(time < 0.5e-3, 1.2, 0.9)
+def wakeup_wave(release_delay, withdraw=False, low_release=False, near_release=False, near=0.980):
+    time = np.linspace(0, 1.5e-3, 150001)
+    vdd = np.select([time < 0.5e-3, time < 1.0e-3], [1.2, 0.9], near)
     rst_n = np.zeros_like(time)
     high = (time > 0.1e-3 + release_delay) & (time < 0.35e-3)
     if withdraw:
         high &= ~((time > 0.2e-3) & (time < 0.21e-3))
-    rst_n[high] = vdd[high]
     if low_release:
-        late = time > 0.7e-3
-        rst_n[late] = vdd[late]
+        high |= (time > 0.7e-3) & (time < 0.95e-3)
+    if near_release:
+        high |= time > 1.2e-3
+    rst_n[high] = vdd[high]
     return time, vdd, rst_n
 
 
-WAKE_EVENTS = [("t_wake", 0.1e-3), ("t_wake_end", 0.3e-3), ("t_wake_low", 0.6e-3), ("t_wake_low_end", 1e-3)]
+WAKE_WINDOWS = [("t_wake", 0.1e-3), ("t_wake_end", 0.3e-3), ("t_wake_low", 0.6e-3), ("t_wake_low_end", 0.9e-3),
+                ("t_wake_near", 1.1e-3), ("t_wake_near_end", 1.4e-3)]
+
+
+def write_wakeup(folder, wave, falling_echo=1.000, near_echo=0.980):
+    events = write_triangle(folder) + [("falling_v", falling_echo), ("near_v", near_echo)] + WAKE_WINDOWS
+    time, vdd, rst_n = wave
+    write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
 
 
 def test_wakeup_valid_time(tmp_path):
-    time, vdd, rst_n = wakeup_wave(12e-6)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+    write_wakeup(tmp_path, wakeup_wave(12e-6))
     figures = measure.measure("wakeup", tmp_path)
     assert figures["valid_us"] == pytest.approx(12.0, abs=0.05)
     assert figures["wrong_releases"] == 0
+    assert figures["near_v"] == pytest.approx(0.980)
 
 
-def test_wakeup_counts_withdrawn_and_low_releases(tmp_path):
-    time, vdd, rst_n = wakeup_wave(12e-6, withdraw=True)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+def test_wakeup_counts_withdrawn_low_and_near_releases(tmp_path):
+    write_wakeup(tmp_path, wakeup_wave(12e-6, withdraw=True))
     assert measure.measure("wakeup", tmp_path)["wrong_releases"] == 1
-    time, vdd, rst_n = wakeup_wave(12e-6, withdraw=True, low_release=True)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, WAKE_EVENTS)
+    write_wakeup(tmp_path, wakeup_wave(12e-6, withdraw=True, low_release=True))
     assert measure.measure("wakeup", tmp_path)["wrong_releases"] == 2
+    write_wakeup(tmp_path, wakeup_wave(12e-6, near_release=True))
+    assert measure.measure("wakeup", tmp_path)["wrong_releases"] == 1
+
+
+def test_wakeup_near_level_against_threshold(tmp_path):
+    write_wakeup(tmp_path, wakeup_wave(12e-6), near_echo=0.960)
+    with pytest.raises(MeasureError):
+        measure.measure("wakeup", tmp_path)
+    write_wakeup(tmp_path, wakeup_wave(12e-6, near=0.950))
+    with pytest.raises(MeasureError):
+        measure.measure("wakeup", tmp_path)
+    write_wakeup(tmp_path, wakeup_wave(12e-6), falling_echo=1.010)
+    with pytest.raises(MeasureError):
+        measure.measure("wakeup", tmp_path)
+
+
+def test_wakeup_missing_triangle_fails(tmp_path):
+    write_wakeup(tmp_path, wakeup_wave(12e-6))
+    (tmp_path / "triangle.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.measure("wakeup", tmp_path)
 
 
 # CURRENT
@@ -382,34 +456,61 @@ def test_idd_means_and_sign(tmp_path):
 
 # FUNCTION
 
+def write_function(folder, columns, windows, rising_echo=1.035):
+    events = write_triangle(folder) + [("rising_v", rising_echo)] + windows
+    write(folder, columns, events)
+
+
 def test_function_counts_wrong_windows(tmp_path):
     time = np.linspace(0, 1e-3, 1001)
     vdd = np.full_like(time, 1.2)
     rst_n = np.where(time > 0.5e-3, vdd, 0.0)
     events = [("window", "0 0.4e-3 0"), ("window", "0.6e-3 1e-3 1"), ("window", "0.45e-3 0.55e-3 1")]
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
     assert measure.measure("function", tmp_path)["errors"] == 1
     events[2] = ("window", "0.45e-3 0.55e-3 0")
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
     assert measure.measure("function", tmp_path)["errors"] == 1
     events[2] = ("window", "0.0 0.45e-3 0")
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
     assert measure.measure("function", tmp_path)["errors"] == 0
+
+
+def test_function_low_until_measured_rising_threshold(tmp_path):
+    time = np.linspace(0, 1e-3, 10001)
+    vdd = 1.2 * time / 1e-3
+    windows = [("low_until_rising", "0.5e-3")]
+    for release_v, errors in ((1.000, 1), (1.050, 0)):
+        rst_n = np.where(vdd > release_v, vdd, 0.0)
+        write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, windows)
+        figures = measure.measure("function", tmp_path)
+        assert figures["errors"] == errors
+        assert figures["rising_v"] == pytest.approx(1.035, abs=2e-3)
+
+
+def test_function_stale_rising_threshold_fails(tmp_path):
+    time = np.linspace(0, 1e-3, 1001)
+    vdd = np.full_like(time, 1.2)
+    write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": vdd}, [("window", "0 1e-3 1")],
+                   rising_echo=0.950)
+    with pytest.raises(MeasureError):
+        measure.measure("function", tmp_path)
 
 
 def test_function_ignores_supply_below_start(tmp_path):
     time = np.linspace(0, 1e-3, 1001)
     vdd = np.where(time < 0.2e-3, 0.3, 1.2)
     rst_n = np.where(time < 0.2e-3, 0.3, 0.0)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [("window", "0 1e-3 0")])
+    write_function(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [("window", "0 1e-3 0")])
     assert measure.measure("function", tmp_path)["errors"] == 0
 
 
 def test_function_bad_window_fails(tmp_path):
     time = np.linspace(0, 1e-3, 11)
-    write(tmp_path, {"time": time, "v(vdd)": time, "v(rst_n)": time}, [("window", "0 1e-3 2")])
-    with pytest.raises(MeasureError):
-        measure.measure("function", tmp_path)
+    for windows in ([("window", "0 1e-3 2")], [("low_until_rising", "0 1e-3")], []):
+        write_function(tmp_path, {"time": time, "v(vdd)": time, "v(rst_n)": time}, windows)
+        with pytest.raises(MeasureError):
+            measure.measure("function", tmp_path)
 
 
 # STABILITY
