@@ -384,6 +384,24 @@ def cmp_stability(wave, events):
     return {"edges": len(inside), "extra_edges": len(inside) - crossings}
 
 
+def cmp_alone(wave, events):
+    """Edges of the comparator alone beyond one for each crossing of its inputs."""
+    time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(out)")
+    start, turn, end = event(events, "t_start"), event(events, "t_turn"), event(events, "t_end")
+    crossings = int(event(events, "crossings"))
+    if not time[0] <= start < turn < end <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"ramp {start:g} to {end:g} s is outside the waveform")
+    if interpolate(time, output, start) > 0.3 * interpolate(time, vdd, start):
+        raise MeasureError("out is not low before inp rises through inn")
+    if interpolate(time, output, turn) < 0.7 * interpolate(time, vdd, turn):
+        raise MeasureError("out is not high where inp turns above inn")
+    edges = logic_edges(time, output, vdd, low=0.3, high=0.7, min_supply=POWERUP_START_V)
+    inside = [when for when, _ in edges if start <= when <= end]
+    if len(inside) < crossings:
+        raise MeasureError(f"the comparator switches {len(inside)} times for {crossings} crossings")
+    return {"crossings": crossings, "edges": len(inside), "extra_edges": len(inside) - crossings}
+
+
 FIGURES = {
     "trip": trip,
     "powerup": powerup,
@@ -396,6 +414,7 @@ FIGURES = {
     "idd": idd,
     "function": function,
     "cmp_stability": cmp_stability,
+    "cmp_alone": cmp_alone,
 }
 
 

@@ -440,6 +440,77 @@ def test_cmp_stability_missing_edge_fails(tmp_path):
         measure.measure("cmp_stability", tmp_path)
 
 
+def comparator_triangle(points=4001):
+    """inp rises from 20 mV below inn to 20 mV above and back; out follows with a 1 mV lag."""
+    start, turn, end = 100e-6, 1.05e-3, 2.0e-3
+    time = np.linspace(0, end, points)
+    inn = np.full_like(time, 0.21)
+    inp = np.interp(time, [0, start, turn, end], [0.19, 0.19, 0.23, 0.19])
+    vdd = np.full_like(time, 1.2)
+    out = np.where(inp > inn + 1e-3, 1.2, 0.0)
+    out[time > turn] = np.where(inp[time > turn] > inn[time > turn] - 1e-3, 1.2, 0.0)
+    columns = {"time": time, "v(vdd)": vdd, "v(inp)": inp, "v(inn)": inn, "v(out)": out}
+    events = [("t_start", start), ("t_turn", turn), ("t_end", end), ("crossings", 2)]
+    return columns, events
+
+
+def test_cmp_alone_known_edges(tmp_path):
+    columns, events = comparator_triangle()
+    write(tmp_path, columns, events)
+    figures = measure.measure("cmp_alone", tmp_path)
+    assert figures["edges"] == 2
+    assert figures["extra_edges"] == 0
+    time, out = columns["time"], columns["v(out)"].copy()
+    out[(time > 0.7e-3) & (time < 0.705e-3)] = 0.0
+    out[(time > 0.71e-3) & (time < 0.712e-3)] = 0.0
+    out[(time > 1.6e-3) & (time < 1.61e-3)] = 1.2
+    write(tmp_path, dict(columns, **{"v(out)": out}), events)
+    assert measure.measure("cmp_alone", tmp_path)["extra_edges"] == 6
+
+
+def test_cmp_alone_glitch_inside_band_is_no_edge(tmp_path):
+    columns, events = comparator_triangle()
+    time, out = columns["time"], columns["v(out)"].copy()
+    out[(time > 0.7e-3) & (time < 0.71e-3)] = 0.5
+    write(tmp_path, dict(columns, **{"v(out)": out}), events)
+    assert measure.measure("cmp_alone", tmp_path)["extra_edges"] == 0
+
+
+def test_cmp_alone_too_few_edges_fails(tmp_path):
+    columns, events = comparator_triangle()
+    time, out = columns["time"], columns["v(out)"].copy()
+    out[time > 1.05e-3] = 1.2
+    write(tmp_path, dict(columns, **{"v(out)": out}), events)
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+
+
+def test_cmp_alone_inverted_output_fails(tmp_path):
+    columns, events = comparator_triangle()
+    write(tmp_path, dict(columns, **{"v(out)": 1.2 - columns["v(out)"]}), events)
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+
+
+def test_cmp_alone_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+    columns, events = comparator_triangle()
+    write(tmp_path, columns, [event for event in events if event[0] != "crossings"])
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+    write(tmp_path, {name: values for name, values in columns.items() if name != "v(out)"}, events)
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+    write(tmp_path, columns, events)
+    (tmp_path / "wave.txt").write_text((tmp_path / "wave.txt").read_text().replace("1.2", "nan", 3))
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+    (tmp_path / "events.txt").write_text("t_start = soon\n")
+    with pytest.raises(MeasureError):
+        measure.measure("cmp_alone", tmp_path)
+
+
 # BAD INPUT
 
 def test_missing_files_fail(tmp_path):
