@@ -1,19 +1,21 @@
 CONFIG := signoff/ramis.toml
-CONFIGS := signoff/ramis_ref.toml signoff/ramis.toml
+CONFIGS := signoff/ramis_ref.toml signoff/ramis_cmp.toml signoff/ramis.toml
 SIM := signoff sim $(CONFIG)
-CORE := ramis_ref
+CORE := ramis_ref ramis_cmp
 GDS := $(CORE:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots
 
 # whole circuit at typical
-function: gds
+function: gds build/extracted/ramis_ref.spice
 	$(SIM) trip --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
 	@grep -h '^# rst_n' build/signoff/ramis.sim.function/spec/function/tt/post.log
 
-check: test rules signoff
+# each step runs even when an earlier one fails, so the log shows every verdict
+check:
+	status=0; $(MAKE) test || status=1; $(MAKE) rules || status=1; $(MAKE) signoff || status=1; exit $$status
 
 test:
 	python3 -m pytest -q tests
@@ -24,14 +26,21 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
+# the reference's fingers, grouped as its schematic instances for the whole-circuit runs
+build/extracted/ramis_ref.spice: build/gds/ramis_ref.gds cells/ramis_ref.spice tools/group_fingers.py
+	signoff extract signoff/ramis_ref.toml ramis_ref --to build/magic
+	mkdir -p build/extracted
+	python3 tools/group_fingers.py build/magic/ramis_ref.spice cells/ramis_ref.spice ramis_ref > $@.part
+	mv $@.part $@
+
 rules: $(GDS)
 	python3 tools/layout_rules.py $(GDS)
 
 layout-plots: $(GDS)
-	python3 layout/plot.py
+	for cell in $(CORE); do python3 layout/plot.py --cell $$cell || exit 1; done
 
 # every configuration, each run to its verdict
-signoff: $(GDS)
+signoff: $(GDS) build/extracted/ramis_ref.spice
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # range crossings outside the sign-off corners, by hand

@@ -402,16 +402,20 @@ def reset_events(wave):
     return [(when, rising, interpolate(time, vdd, when)) for when, rising in edges]
 
 
-def cmp_stability(wave, events):
-    """Comparator edges beyond one for each crossing the ramp makes."""
-    time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(xramis.cmp)")
-    start, end = event(events, "t_fall"), event(events, "t_end")
-    crossings = int(event(events, "crossings"))
+def comparator_edges(time, output, vdd, start, end, crossings):
+    """Comparator edges between start and end; fewer than the crossings of its inputs is an error."""
     edges = logic_edges(time, output, vdd, low=0.3, high=0.7, min_supply=POWERUP_START_V)
     inside = [when for when, _ in edges if start <= when <= end]
     if len(inside) < crossings:
         raise MeasureError(f"the comparator switches {len(inside)} times for {crossings} crossings")
     return {"edges": len(inside), "extra_edges": len(inside) - crossings}
+
+
+def cmp_stability(wave, events):
+    """Comparator edges beyond one for each crossing the ramp makes."""
+    time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(xramis.cmp)")
+    crossings = int(event(events, "crossings"))
+    return comparator_edges(time, output, vdd, event(events, "t_fall"), event(events, "t_end"), crossings)
 
 
 def cmp_alone(wave, events):
@@ -425,11 +429,7 @@ def cmp_alone(wave, events):
         raise MeasureError("out is not low before inp rises through inn")
     if interpolate(time, output, turn) < 0.7 * interpolate(time, vdd, turn):
         raise MeasureError("out is not high where inp turns above inn")
-    edges = logic_edges(time, output, vdd, low=0.3, high=0.7, min_supply=POWERUP_START_V)
-    inside = [when for when, _ in edges if start <= when <= end]
-    if len(inside) < crossings:
-        raise MeasureError(f"the comparator switches {len(inside)} times for {crossings} crossings")
-    return {"crossings": crossings, "edges": len(inside), "extra_edges": len(inside) - crossings}
+    return {"crossings": crossings, **comparator_edges(time, output, vdd, start, end, crossings)}
 
 
 FIGURES = {

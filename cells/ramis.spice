@@ -9,7 +9,7 @@ xout vdd vss pd pbias cmp ok rst_n sleep ramis_out
 
 * ESTIMATED WIRE LOADS
 * Routing estimates for the floorplan of the five blocks side by side, about 0.1 fF/um on Metal2.
-cwire_vref vref vss 5f
+* vref runs between the two drawn cells, whose extracted netlists carry its metal.
 cwire_vdiv vdiv vss 5f
 cwire_pbias pbias vss 10f
 cwire_cmp cmp vss 3f

@@ -135,7 +135,9 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R15
      - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
      - moderate
-     - Open.
+     - Open. The reference is drawn and simulated from its extracted layout, but the ramis_ref
+       configuration can judge only benches whose cells all have a layout, so ref_line keeps the
+       stand-in until the bias and divider are drawn as well.
      - reference-load, pending
    * - R16
      - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
@@ -168,16 +170,23 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - The pair's gate-to-cs capacitance drags vref by -3.6 % at the release after a deep excursion.
      - serious
      - The held common source removes the drag at release from power-down and at the end of the ready
-       timer. The triangle to 0.7 V and the 1 ms dip recovery are not built yet.
-     - dip_recovery, cs-drag pending
+       timer. The cs_drag bench runs the trip bench's 0.1 V/ms triangle to 0.9 V and then one to 0.7 V,
+       and the rising threshold after the deep one moved by less than 0.01 mV at tt and at ss_cold. The
+       deep_dip rows include 1 ms recoveries, each against the rising threshold of a 0.2 V/ms triangle
+       in the same deck, which reads higher than the trip bench's 0.1 V/ms one.
+     - hysteresis_after_deep_triangle, deep_dip rows
    * - R20
      - Figures a broken design could pass: extra_edges can go negative, dip_recovery hides a low static
        threshold, wakeup_held wakes far below the threshold, the function windows stop at 0.95 V, and no
        bench saves the internal nodes.
      - serious
-     - The function bench saves hold, both timer capacitors, okraw, vref, vdiv, hsense and the dip
-       detector. cmp_stability now fails when the comparator switches fewer times than the ramp
-       crosses, and its supply noise comes from a .noise run whose operating point converges (it had
-       been sized from a fallback operating point, -0.2 mV at tt and 150 mV at ss_cold). The other
-       figures are not changed yet.
-     - comparator_stability, figures-against-thresholds pending
+     - cmp_stability fails when the comparator switches fewer times than the ramp crosses, and its
+       supply noise comes from a .noise run whose operating point converges (it had been sized from a
+       fallback operating point, -0.2 mV at tt and 150 mV at ss_cold). The dip bench takes its rising
+       threshold on a leg as steep as its 100 us recovery, so the comparator and timer delays are the
+       same on both sides of the margin. The wake-up bench adds a third wake-up 20 mV below the falling
+       threshold that it measures. The function bench's two low windows end where the supply reaches
+       the rising threshold that it measures. Each of these decks saves the nodes that decide its
+       event (comparator output, hold, timer capacitors), and each measurement has tests of the failing
+       cases in ``tests/test_measure.py``.
+     - comparator_stability, dip_recovery, wakeup_held, function_typical, function_corners

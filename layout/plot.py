@@ -12,11 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # LAYER COLOURS, BOTTOM UP
 LAYERS = [
+    ((31, 0), "NWell", "#a0c8f0", 0.3),
     ((1, 0), "Activ", "#3cb043", 0.6),
     ((14, 0), "pSD", "#e0c020", 0.25),
     ((5, 0), "GatPoly", "#d03030", 0.7),
     ((8, 0), "Metal1", "#3060d0", 0.45),
     ((10, 0), "Metal2", "#b050c0", 0.45),
+    ((30, 0), "Metal3", "#20a0a0", 0.4),
     ((67, 0), "Metal5", "#808080", 0.35),
     ((126, 0), "TopMetal1", "#e08030", 0.35),
 ]
@@ -24,10 +26,12 @@ LAYERS = [
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gds", default=ROOT / "build/gds/ramis_ref.gds", type=Path)
     parser.add_argument("--cell", default="ramis_ref")
-    parser.add_argument("--out", default=ROOT / "doc/ramis_ref_layout.png", type=Path)
+    parser.add_argument("--gds", type=Path, help="default build/gds/CELL.gds")
+    parser.add_argument("--out", type=Path, help="default doc/CELL_layout.png")
     arguments = parser.parse_args()
+    arguments.gds = arguments.gds or ROOT / f"build/gds/{arguments.cell}.gds"
+    arguments.out = arguments.out or ROOT / f"doc/{arguments.cell}_layout.png"
 
     layout = db.Layout()
     layout.read(str(arguments.gds))
@@ -35,7 +39,9 @@ def main():
     if cell is None:
         raise SystemExit(f"{arguments.gds} holds no cell {arguments.cell}")
 
-    figure, axes = plt.subplots(figsize=(7, 6.5), dpi=110)
+    extent = cell.dbbox()
+    height = min(6.5, max(2.6, 5.6 * extent.height() / extent.width() + 1.2))
+    figure, axes = plt.subplots(figsize=(7, height), dpi=110)
     for (number, datatype), name, colour, alpha in LAYERS:
         index = layout.find_layer(number, datatype)
         if index is None:
@@ -45,7 +51,6 @@ def main():
                     for polygon in region.each()]
         axes.add_collection(PolyCollection(outlines, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
 
-    extent = cell.dbbox()
     axes.set_xlim(extent.left - 1, extent.right + 1)
     axes.set_ylim(extent.bottom - 1, extent.top + 1)
     axes.set_aspect("equal")

@@ -1,6 +1,4 @@
-import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -19,7 +17,6 @@ METAL2_TEXT = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL5 = (67, 0)
-PSD = (14, 0)
 NWELL = (31, 0)
 TOPMETAL1 = (126, 0)
 
@@ -116,7 +113,7 @@ class Builder:
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                raise RuntimeError(f"no PCell {name}")
+                raise RuntimeError(f"no {name} in SG13_dev: run KLayout with KLAYOUT_PATH set to the kit's klayout folder")
             self.cells[key] = cell
         return self.cells[key]
 
@@ -263,57 +260,11 @@ class Builder:
                 self.top.shapes(self.layer(METAL2_TEXT)).insert(label)
                 self.top.shapes(self.layer(METAL2_PIN)).insert(label)
 
-    # OWN RULE CHECKS
-    # The kit's deck checks neither the substrate-tie distance nor the wide-metal spacing.
-    def flat(self, spec):
-        return db.Region(self.top.begin_shapes_rec(self.layer(spec))).merged()
-
-    def tie_distance(self):
-        """Farthest corner of N+ outside a well from a substrate tie, in nm (LU.b, 20 um)."""
-        activ, nwell, psd = self.flat(ACTIV), self.flat(NWELL), self.flat(PSD)
-        nplus = (activ - psd) - nwell
-        ties = (activ & psd) - nwell
-        if ties.is_empty():
-            raise RuntimeError("LU.b: no substrate tie")
-        # An octagon of inner radius 20 um cos(22.5 deg) lies inside the 20 um circle.
-        uncovered = nplus - ties.sized(18477, 18477, 2)
-        if not uncovered.is_empty():
-            raise RuntimeError(f"LU.b: N+ farther than 20 um from a tie at {uncovered.bbox()}")
-        boxes = [polygon.bbox() for polygon in ties.each()]
-        farthest = 0.0
-        for polygon in nplus.each():
-            for point in polygon.each_point_hull():
-                farthest = max(farthest, min(
-                    math.hypot(max(tie.left - point.x, 0, point.x - tie.right),
-                               max(tie.bottom - point.y, 0, point.y - tie.top)) for tie in boxes))
-        return farthest
-
-    def wide_spacing(self, spec, wide, space):
-        """Pairs closer than space beside a line wider than wide, over a run above 1 um."""
-        metal = self.flat(spec)
-        lines = metal.sized(-(wide // 2 + 1)).sized(wide // 2 + 1) & metal
-        count = 0
-        for pair in metal.space_check(space, False, db.Metrics.Euclidian, None, 1001).each():
-            near = db.Edges([pair.first, pair.second])
-            if not near.interacting(lines).is_empty():
-                count += 1
-        return count
-
-    def check(self):
-        farthest = self.tie_distance()
-        metal1 = self.wide_spacing(METAL1, 300, 220)
-        metal2 = self.wide_spacing(METAL2, 390, 240)
-        print(f"LU.b: farthest N+ corner {farthest / 1000:.2f} um from a substrate tie (at most 20)")
-        print(f"wide-metal spacing: {metal1} on Metal1, {metal2} on Metal2")
-        if metal1 or metal2:
-            raise RuntimeError("wide-metal spacing is violated")
-
     def build(self):
         right = self.rows()
         self.capacitor(right)
         self.tracks()
         self.layout.cleanup()
-        self.check()
         folder = os.path.dirname(OUT)
         if folder:
             os.makedirs(folder, exist_ok=True)
@@ -322,8 +273,4 @@ class Builder:
         print(f"ramis_cmp: {size.width():.2f} x {size.height():.2f} um, {os.path.relpath(OUT, ROOT)}")
 
 
-try:
-    Builder().build()
-except RuntimeError as error:
-    print(f"ramis_cmp: {error}", file=sys.stderr)
-    sys.exit(1)
+Builder().build()

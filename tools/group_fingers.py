@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+"""Regroup the fingers of a Magic extraction into the schematic's device instances.
+
+Magic writes every finger of a drawn MOS as a device of its own. Parallel fingers of the same
+class (model, gate, bulk, the source and drain pair, length and finger width) are written back
+as the schematic's instances of that class, with their widths and finger counts, and each
+instance takes its share of the fingers' junction areas and perimeters. Shorted dummies are
+dropped. Every capacitor and every other device is kept as Magic wrote it.
+"""
+import sys
+from collections import defaultdict
+
+JUNCTION = ("as", "ad", "ps", "pd")
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def number(text):
+    text = text.strip().lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if text.endswith(suffix):
+            try:
+                return float(text[: -len(suffix)]) * SUFFIX[suffix]
+            except ValueError:
+                break
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"not a number: {text}") from None
+
+
+def read_subckt(path, cell):
+    """Device lines of one subcircuit as (name, nodes, model, params, line)."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    devices, inside, found = [], False, False
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head[0] not in "xc":
+            raise NetlistError(f"{path}: unexpected line in {cell}: {line}")
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        if head[0] == "c":
+            devices.append((words[0], plain[:2], "c", params, line))
+            continue
+        if len(plain) < 3:
+            raise NetlistError(f"{path}: device without nodes and model: {line}")
+        devices.append((words[0], plain[:-1], plain[-1], params, line))
+    if not found:
+        raise NetlistError(f"{path} holds no subcircuit {cell}")
+    return devices
+
+
+def mos_class(nodes, model, params):
+    drain, gate, source, bulk = nodes
+    fingers = int(number(params.get("ng", "1")))
+    width = number(params["w"]) / fingers
+    return (model, gate, bulk, frozenset((drain, source)), round(number(params["l"]) * 1e9),
+            round(width * 1e9)), fingers
+
+
+def is_mos(nodes, model):
+    return len(nodes) == 4 and model.startswith("sg13_") and "mos" in model
+
+
+def group(extracted, schematic, cell):
+    magic = read_subckt(extracted, cell)
+    drawn = defaultdict(list)
+    kept = []
+    for name, nodes, model, params, line in magic:
+        if not is_mos(nodes, model):
+            kept.append(line)
+            continue
+        drain, gate, source, _ = nodes
+        if drain == gate == source:
+            continue  # shorted dummy
+        key, fingers = mos_class(nodes, model, params)
+        if fingers != 1:
+            raise NetlistError(f"{extracted}: {name} has {fingers} fingers, expected one a device")
+        drawn[key].append((nodes, params))
+
+    wanted = defaultdict(list)
+    for name, nodes, model, params, line in read_subckt(schematic, cell):
+        if is_mos(nodes, model):
+            key, fingers = mos_class(nodes, model, params)
+            wanted[key].append((nodes, params, fingers))
+
+    for key in set(drawn) | set(wanted):
+        have, need = len(drawn.get(key, [])), sum(fingers for *_, fingers in wanted.get(key, []))
+        if have != need:
+            model, gate, bulk, pair, length, width = key
+            raise NetlistError(
+                f"{model} gate {gate}, between {' and '.join(sorted(pair))}, l {length} nm, fingers of "
+                f"{width} nm: {have} drawn, {need} in the schematic")
+
+    devices = []
+    for key in sorted(wanted, key=str):
+        fingers = drawn[key]
+        total = sum(count for *_, count in wanted[key])
+        for nodes, params, count in wanted[key]:
+            drain, gate, source, bulk = nodes
+            share = count / total
+            area = {net: [0.0, 0.0] for net in (drain, source)}  # junction area, perimeter
+            for (finger_drain, _, finger_source, _), finger in fingers:
+                for net, side in ((finger_drain, "d"), (finger_source, "s")):
+                    area[net][0] += number(finger["a" + side])
+                    area[net][1] += number(finger["p" + side])
+            if drain == source:
+                area[drain] = [value / 2 for value in area[drain]]
+            extra = " ".join(f"{name}={value}" for name, value in fingers[0][1].items()
+                             if name not in JUNCTION + ("w", "l", "ng"))
+            devices.append(
+                f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={params['w']} l={params['l']} "
+                f"ng={count} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
+                f"as={share * area[source][0]:.6g} ps={share * area[source][1]:.6g} {extra}".rstrip())
+
+    ports = next(line for line in open(extracted) if line.split()[:2] == [".subckt", cell])
+    return "\n".join([f"* {cell}, extracted by Magic, fingers grouped as the schematic's instances by "
+                      f"tools/group_fingers.py", ports.rstrip()] + devices + kept + [f".ends {cell}"]) + "\n"
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: group_fingers.py EXTRACTED SCHEMATIC CELL", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(group(*argv[1:]))
+    except (NetlistError, KeyError) as error:
+        print(f"group_fingers: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

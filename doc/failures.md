@@ -129,3 +129,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: 3e-5 and 1e-5 on the stopped deck. Both finished at ff_hot with 0 extra edges, in 107 s and 176 s.
 - Cause: with the looser tolerance the Newton iterate of the PSP103 devices wanders far enough in the ramp to meet the excursion of the entry on the NaN at the Schmitt flip. A tighter tolerance keeps the accepted steps nearer the solution.
 - Fix: the deck runs at 1e-5. tt, ss_cold and ff_hot each finish in about 3 minutes with 0 extra edges (signoff sim, schematic).
+
+## Comparator alone chatters on the schematic
+
+- Seen in: benches/cmp_alone.sp (comparator alone, Gear order 2, 356 uV of seeded input noise) on the schematic, 4 to 8 extra edges at tt and ss_cold over seeds 1 to 6, and 0 to 2 at ff_hot.
+- Cause: the comparator has no hysteresis of its own, and the schematic carries no wire load on o1 and out, so the output follows the input noise through the crossing. The extracted netlist puts 18.6 fF on o1 and 14.2 fF on out, which slows the second stage enough for one edge per crossing. The extracted devices with their wiring capacitors removed chatter as the schematic does. Without noise the comparator makes one edge per crossing at every corner, so it does not ring by itself.
+- State: comparator_stability_extracted is met at the three corners on the extracted netlist, 0 extra edges for seeds 1 to 6 at tt and ss_cold. The margin is thin: at twice the noise one of three seeds at tt gives 2 extra edges, and at three times two of three give 6. In the macro the divider's hysteresis segment switches on the comparator's decision, and comparator_stability is met with 8.3 mV of supply noise. Listed as comparator-margin in signoff/pending.
