@@ -1,4 +1,4 @@
-ramis_ref start-up
+ramis_ref start-up, loaded by the comparator
 
 * SUPPLY AND REFERENCE
 vsup sup 0 pwl(0 0 1u 0 2u {vdd})
@@ -6,10 +6,7 @@ rsup sup vdd 10
 vmeas vdd vdd_ref 0
 xref vdd_ref 0 vref ramis_ref
 
-* COMPARATOR INPUT LOAD
-xload 0 vref tail tail sg13_lv_pmos w=4u l=10u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrtop vdd tail 0 rhigh w=1u l=100u
-xrbot tail 0 0 rhigh w=1u l=100u
+.include benches/cmp_load.inc
 
 .control
 set num_threads=1

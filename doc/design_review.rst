@@ -135,10 +135,12 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R15
      - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
      - moderate
-     - Open. The reference is drawn and simulated from its extracted layout, but the ramis_ref
-       configuration can judge only benches whose cells all have a layout, so ref_line keeps the
-       stand-in until the bias and divider are drawn as well.
-     - reference-load, pending
+     - ref_line and ref_start load vref with ramis_cmp, biased by ramis_bias and fed by ramis_div, as in
+       the macro. Line sensitivity is 2836 to 7834 ppm/V and the start-up 74.9 us at ss_cold (signoff
+       sim, extracted core). The configuration of the drawn reference alone can judge only benches
+       whose cells all have a layout, so its line_sensitivity_extracted keeps the stand-in gate until
+       the bias and divider are drawn as well.
+     - line_sensitivity, reference_startup, reference-load pending
    * - R16
      - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
      - moderate

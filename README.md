@@ -2,7 +2,7 @@
 
 RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
 
-Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`, and the core is not drawn yet.
+Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The core, reference and comparator, is drawn by two klayout.db scripts with the kit's PCells, and every whole-circuit run simulates its extracted netlists. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -84,12 +84,29 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_ref | M1 and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4, start-up on the gate node; stays on in power-down |
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
 | ramis_div | npn13G2 leg of 26 rhigh units beside a plain leg of 94 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
-| ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, leakage keeper for power-down |
+| ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
 The whole macro draws 241 nA at tt when active and 49.9 nA in power-down (idd bench, the run above). The reference alone draws 11.0 nA at tt (ref_start bench).
 
 The reference is described in `doc/reference.md`, with the device sweep that chose M1 and M2. The design review of the plan is `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+
+## Drawn core
+
+| Cell | Script | Size | Matching | Wiring (Magic, C only) |
+|---|---|---|---|---|
+| ramis_ref | `layout/ramis_ref.py` | 64.7 x 75.4 um | M1's four strips at the centre of the M2 array, five rows of 24 M2 fingers on either side, M1-sized dummies at the centre of the other rows and dummies at every row end | 475 fF |
+| ramis_cmp | `layout/ramis_cmp.py` | 188.8 x 37.2 um | input pair ABBA over BAAB with a dummy at each row end, mirror 3a 4a over 4b 3b, the 2 pF MIM beside them | 184 fF |
+
+Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Both cells are DRC clean in the kit's KLayout deck and match their schematics in signoff's LVS. `signoff/ramis_ref.toml` and `signoff/ramis_cmp.toml` sign each off alone, on its extracted netlist, with line_sensitivity_extracted (ref_line) and comparator_stability_extracted (benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on both GDS files (`make rules`).
+
+In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 340 fingers as a device of its own, which nearly doubles the time of every whole-circuit run. `tools/group_fingers.py` therefore writes them back as the schematic's 88 instances, with their shares of the junction areas and all of Magic's capacitance, and fails if the fingers of any device class do not add up to the schematic's. The reference's own configuration judges Magic's netlist as written.
+
+![Reference layout](doc/ramis_ref_layout.png)
+
+![Comparator layout](doc/ramis_cmp_layout.png)
+
+The PNGs are written by `make layout-plots` (`layout/plot.py`).
 
 ## Tools and set-up
 
@@ -97,26 +114,28 @@ The project needs:
 - `signoff`, the sign-off command on this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit.
 - The IHP SG13G2 PDK under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
-- Python 3 with numpy, scipy, pytest and matplotlib (`python3 -m pip install numpy scipy pytest matplotlib`).
+- KLayout with the kit's PCell library, and Magic and netgen for signoff's extraction and LVS.
+- Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`python3 -m pip install numpy scipy pytest matplotlib klayout`).
 
 On a fresh machine two commands do the set-up and the checks:
 
 ```
-make function   # the whole circuit at typical: thresholds and every reset event
-make check      # the tests, then signoff run on signoff/ramis.toml
+make function   # the drawn core, then the whole circuit at typical: thresholds and every reset event
+make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, and the top level `ramis.spice` with wiring and estimated wire loads |
-| benches/ | ngspice decks, one for each figure, and `measure.py`, which reads the waveforms that the whole-circuit decks write |
-| signoff/ | `ramis.toml`, the copy of the locked limits, and the pending list |
-| tools/ | the threshold sweep and the generator of `cells/ramis_div.spice` |
-| tests/ | pytest tests of the measurements and the sweep, and the planted faults in `tests/faults/` |
+| layout/ | the klayout.db scripts of the drawn core, and the PNG writer |
+| benches/ | ngspice decks, one for each figure, `measure.py`, which reads the waveforms that the whole-circuit decks write, and the crossings configuration |
+| signoff/ | `ramis.toml`, `ramis_ref.toml`, `ramis_cmp.toml`, the copies of the locked limits, and the pending list |
+| tools/ | the threshold sweep, the generator of `cells/ramis_div.spice`, the layout rule measurement and the finger grouping of the extracted reference |
+| tests/ | pytest tests of the measurements, the sweep, the rule measurement and the finger grouping, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | design notes and plots |
 
-Simulations run with `method=gear maxord=1 reltol=1e-6 cshunt=1e-16 rshunt=1e14`, and every whole-circuit deck takes internal steps of 0.5 us at most. PSP103 as compiled for ngspice has no Newton voltage limiting, so a long first step over a switching event can send the iterate tens of volts astray and stop the run with "timestep too small". `doc/failures.md` records how that was found. The stability deck runs with `reltol=1e-4` to stay within minutes, and the second-order Gear method still stops some of its runs.
+Simulations run with `method=gear maxord=1 reltol=1e-6 cshunt=1e-16 rshunt=1e14`, and every whole-circuit deck takes internal steps of 0.5 us at most. PSP103 as compiled for ngspice has no Newton voltage limiting, so a long first step over a switching event can send the iterate tens of volts astray and stop the run with "timestep too small". `doc/failures.md` records how that was found. The whole-circuit stability deck runs with `reltol=1e-5` to stay within minutes, still with backward Euler, because the second-order Gear method stopped some of its runs. The comparator alone (`signoff/ramis_cmp.toml`) runs with Gear order 2.
