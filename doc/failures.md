@@ -111,6 +111,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: the cmp_stability decks of the whole run, rerun with `method=gear maxord=2`, `reltol=1e-6` and 0.5 us steps at most.
 - Result: the ff_hot run finished, and the ss_cold and tt runs stopped with "timestep too small" at 65 us and 2.48 ms. The stops are the Newton excursion of the entry on the NaN at the Schmitt flip, which a second-order method meets more often.
 - State: open. comparator_stability is still shown with backward Euler alone, which damps ringing. A block-alone comparator bench with fewer nodes is the next step.
+- Tried again at `reltol=1e-5` (maxord=2 in the deck): ff_hot finished with 0 extra edges, tt stopped at 96 us in the power-up and ss_cold at 200 us at the end of the ready timer, both "timestep too small" (signoff sim, extracted core).
+- Tried: backward Euler up to 1 ms, then `stop`, `option maxord=2` and `resume`, so that the second order covers only the noisy triangle. The run finished, but an LC test deck gives the same damping with and without the change of order, so ngspice keeps the order it started with and the run was first order throughout.
+- The comparator alone, extracted and loaded by its next stage, runs with Gear order 2 at every corner and meets comparator_stability_extracted (signoff/ramis_cmp.toml). The whole-circuit row stays on backward Euler, listed as stability-second-order.
 
 ## Stability noise sized from a wrong operating point
 

@@ -49,7 +49,7 @@ Note that the halo effect in this kit does not give a CTAT threshold difference.
 
 ## Results
 
-The benches are benches/ref_line.sp (DC sweep of the supply) and benches/ref_start.sp (0 to vdd step with a 1 us edge). Each is loaded by a 4u/10u sg13_lv_pmos gate whose source and bulk come from a rhigh divider. We ran them with signoff on the schematic without mismatch. The vref values are at vdd = 1.2 V.
+The benches are benches/ref_line.sp (DC sweep of the supply) and benches/ref_start.sp (0 to vdd step with a 1 us edge). The table below comes from the first version of these benches, loaded by a 4u/10u sg13_lv_pmos gate whose source and bulk come from a rhigh divider, run with signoff on the schematic without mismatch. The vref values are at vdd = 1.2 V.
 
 | Corner | vref 0 C (mV) | vref 27 C (mV) | vref 70 C (mV) | LS at corner temperature (ppm/V) | settle (us) | idd (nA) |
 |---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ The benches are benches/ref_line.sp (DC sweep of the supply) and benches/ref_sta
 - At tt the line sensitivity is 8372 ppm/V at 0 C and 4355 ppm/V at 70 C. For ss it is 2354 ppm/V at 27 C and 1838 ppm/V at 70 C, and for ff it is 15384 ppm/V at 0 C and 9990 ppm/V at 27 C.
 - The transient final values agree with the DC sweep at each corner to within 0.1 mV.
 - At the same temperature, ff sits +2.7 % above tt at 27 C and +3.6 % at 0 C, which is more than the sweep predicted. ss stays within -1.4 %.
+- Both benches now load vref with ramis_cmp itself, biased by ramis_bias and fed by ramis_div, and run on the extracted reference and comparator. The line sensitivity is then 4219, 2836 and 7834 ppm/V at tt, ss_cold and ff_hot, and the start-up takes 10.8, 74.9 and 1.7 us (signoff sim of ref_line and ref_start at the three corners). The drawn reference alone, with the stand-in gate, gives 4396 to 7911 ppm/V in signoff/ramis_ref.toml.
 - The capacitance at vref is 0.27 pF above 1 MHz at tt. This comes from an AC test of the cell and the load outside the benches. Of that, 0.245 pF is the load gate and 0.03 pF belongs to the cell. Below 1 kHz the node looks like 0.72 pF, because x is seen through M2.
 
 ## Threshold
