@@ -76,7 +76,7 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - Kind models alone would judge a drawn core on its schematic and never run DRC or LVS.
      - moderate
      - Each drawn block gets its layout key and a configuration of kind analog.
-     - layout-core, listed as pending
+     - ``signoff/ramis_ref.toml``, ``signoff/ramis_cmp.toml``
    * - R10
      - Measuring the rising threshold of the 10 ms power-up with a 40 ms ramp is too long for CI.
      - moderate
@@ -144,9 +144,11 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R16
      - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
      - moderate
-     - Open. The second-order Gear method stopped the stability bench at ss_cold and at tt, so it
-       still runs with backward Euler.
-     - stability-second-order, pending
+     - The comparator alone, extracted, with its next stage as load and seeded input noise, runs with
+       Gear order 2 and makes one edge per crossing at every corner. The whole-circuit stability
+       bench still runs with backward Euler, because the second-order method stopped it at ss_cold
+       and at tt, also at ``reltol=1e-5``.
+     - comparator_stability_extracted, stability-second-order pending
    * - R17
      - In a dip to 0.3 V at ss_cold the hold never returns and neither timer restarts, so dip_recovery
        passes by a race.
