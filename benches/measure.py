@@ -230,15 +230,33 @@ def powerup_mid(wave, events):
 
 
 def dip(wave, events, triangle):
-    """Supply at the first release after a deep dip, less the rising threshold of the deck's own triangle."""
+    """Releases while the supply rests just below the rising threshold after a deep dip.
+
+    The supply at the first release on the climb that follows, less that threshold, is printed too.
+    """
     rising = triangle_threshold(triangle, events, "rising_v")
-    time, vdd = wave["time"], column(wave, "v(vdd)")
-    start, end = event(events, "t_dip"), event(events, "t_dip_end")
-    below = np.nonzero((time > start) & (vdd < POWERUP_START_V))[0]
+    level = event(events, "plateau_v")
+    if abs(level - (rising - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"plateau {level:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {rising:g} V")
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    start, plateau, plateau_end = event(events, "t_dip"), event(events, "t_plateau"), event(events, "t_plateau_end")
+    end = event(events, "t_dip_end")
+    if not time[0] <= start < plateau < plateau_end < end <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"dip {start:g} to {end:g} s is outside the waveform")
+    resting = (time >= plateau) & (time <= plateau_end)
+    if np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"the supply does not rest at {level:g} V after the dip")
+    below = np.nonzero((time > start) & (time < plateau) & (vdd < POWERUP_START_V))[0]
     if not len(below):
         raise MeasureError("the supply never dips below 0.6 V")
-    release = first_release_after_start(wave, end, after=time[below[-1]])
-    return {"release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
+    after = time[below[-1]]
+    climb = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=after)
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    releases = len(edges_between(edges, climb, plateau_end, rising=True))
+    if is_released(time, rst_n, vdd, climb):
+        releases += 1
+    release = first_release_after_start(wave, end, after=after)
+    return {"releases": releases, "release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
 
 
 def triangle_threshold(triangle, events, name):

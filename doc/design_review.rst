@@ -186,9 +186,9 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - serious
      - cmp_stability fails when the comparator switches fewer times than the ramp crosses, and its
        supply noise comes from a .noise run whose operating point converges (it had been sized from a
-       fallback operating point, -0.2 mV at tt and 150 mV at ss_cold). The dip bench takes its rising
-       threshold on a leg as steep as its 100 us recovery, so the comparator and timer delays are the
-       same on both sides of the margin. The wake-up bench adds a third wake-up 20 mV below the falling
+       fallback operating point, -0.2 mV at tt and 150 mV at ss_cold). After its dip to 0.3 V the dip bench
+       recovers in 100 us to 20 mV below the rising threshold that it measures and counts releases
+       over 1 ms there, so no delay can hide a low threshold after the dip. The wake-up bench adds a third wake-up 20 mV below the falling
        threshold that it measures. The function bench's two low windows end where the supply reaches
        the rising threshold that it measures. Each of these decks saves the nodes that decide its
        event (comparator output, hold, timer capacitors), and each measurement has tests of the failing

@@ -184,9 +184,10 @@ def test_powerup_mid_plateau_outside_window_fails(tmp_path):
 
 # DEEP DIP
 
-def dip_wave(release_at, stay_high=False):
-    time = np.linspace(0, 1e-3, 100001)
-    vdd = np.interp(time, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, 1e-3], [1.2, 1.2, 0.3, 0.3, 1.2, 1.2])
+def dip_wave(release_at, plateau=1.015, stay_high=False):
+    time = np.linspace(0, 2e-3, 200001)
+    vdd = np.interp(time, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, 1.26e-3, 1.5e-3, 2e-3],
+                    [1.2, 1.2, 0.3, 0.3, plateau, plateau, 1.2, 1.2])
     if stay_high:
         rst_n = vdd.copy()
     else:
@@ -194,42 +195,53 @@ def dip_wave(release_at, stay_high=False):
     return time, vdd, rst_n
 
 
-DIP_WINDOW = [("t_dip", 0.1e-3), ("t_dip_end", 1e-3)]
+DIP_WINDOW = [("t_dip", 0.1e-3), ("t_plateau", 0.26e-3), ("t_plateau_end", 1.26e-3), ("t_dip_end", 2e-3)]
 
 
-def write_dip(folder, wave, rising_echo=1.035):
-    events = write_triangle(folder) + [("rising_v", rising_echo)] + DIP_WINDOW
+def write_dip(folder, wave, rising_echo=1.035, plateau_echo=1.015):
+    events = write_triangle(folder) + [("rising_v", rising_echo), ("plateau_v", plateau_echo)] + DIP_WINDOW
     time, vdd, rst_n = wave
     write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
 
 
-def test_dip_margin_known_answer(tmp_path):
+def test_dip_release_on_the_climb_known_answer(tmp_path):
     write_dip(tmp_path, dip_wave(1.10))
     figures = measure.measure("dip", tmp_path)
+    assert figures["releases"] == 0
     assert figures["margin_mv"] == pytest.approx(65, abs=1.0)
     assert figures["rising_v"] == pytest.approx(1.035, abs=2e-3)
 
 
-def test_dip_early_release_is_negative(tmp_path):
+def test_dip_release_on_the_plateau_counts(tmp_path):
     write_dip(tmp_path, dip_wave(0.95))
-    assert measure.measure("dip", tmp_path)["margin_mv"] == pytest.approx(-85, abs=1.0)
+    figures = measure.measure("dip", tmp_path)
+    assert figures["releases"] == 1
+    assert figures["margin_mv"] == pytest.approx(-85, abs=1.0)
 
 
-def test_dip_high_through_recovery_counts_at_start(tmp_path):
+def test_dip_high_through_recovery_counts(tmp_path):
     write_dip(tmp_path, dip_wave(1.10, stay_high=True))
-    assert measure.measure("dip", tmp_path)["release_v"] == pytest.approx(0.6, abs=1e-3)
+    figures = measure.measure("dip", tmp_path)
+    assert figures["releases"] == 1
+    assert figures["release_v"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_dip_without_dip_fails(tmp_path):
-    time = np.linspace(0, 1e-3, 1001)
-    vdd = np.full_like(time, 1.2)
+    time = np.linspace(0, 2e-3, 2001)
+    vdd = np.where((time > 0.26e-3) & (time < 1.26e-3), 1.015, 1.2)
     write_dip(tmp_path, (time, vdd, vdd))
     with pytest.raises(MeasureError):
         measure.measure("dip", tmp_path)
 
 
-def test_dip_stale_or_missing_threshold_fails(tmp_path):
+def test_dip_plateau_against_threshold(tmp_path):
     write_dip(tmp_path, dip_wave(1.10), rising_echo=0.95)
+    with pytest.raises(MeasureError):
+        measure.measure("dip", tmp_path)
+    write_dip(tmp_path, dip_wave(1.10), plateau_echo=1.000)
+    with pytest.raises(MeasureError):
+        measure.measure("dip", tmp_path)
+    write_dip(tmp_path, dip_wave(1.10, plateau=1.030))
     with pytest.raises(MeasureError):
         measure.measure("dip", tmp_path)
     write_dip(tmp_path, dip_wave(1.10))

@@ -138,3 +138,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: benches/cmp_alone.sp (comparator alone, Gear order 2, 356 uV of seeded input noise) on the schematic, 4 to 8 extra edges at tt and ss_cold over seeds 1 to 6, and 0 to 2 at ff_hot.
 - Cause: the comparator has no hysteresis of its own, and the schematic carries no wire load on o1 and out, so the output follows the input noise through the crossing. The extracted netlist puts 18.6 fF on o1 and 14.2 fF on out, which slows the second stage enough for one edge per crossing. The extracted devices with their wiring capacitors removed chatter as the schematic does. Without noise the comparator makes one edge per crossing at every corner, so it does not ring by itself.
 - State: comparator_stability_extracted is met at the three corners on the extracted netlist, 0 extra edges for seeds 1 to 6 at tt and ss_cold. The margin is thin: at twice the noise one of three seeds at tt gives 2 extra edges, and at three times two of three give 6. In the macro the divider's hysteresis segment switches on the comparator's decision, and comparator_stability is met with 8.3 mV of supply noise. Listed as comparator-margin in signoff/pending.
+
+## Dip recovery against a threshold of the same slope
+
+- Seen in: the dip bench, which compared the first release after a 50 us dip to 0.3 V and a 100 us recovery with the rising threshold of a 0.2 V/ms triangle, so the comparator and timer delays on the fast recovery could hide a low threshold after the dip.
+- Tried: the rising threshold taken on a triangle leg as steep as the recovery (about 9 mV/us). At tt the release came 13 mV above it, but at ff_hot both releases came only after the supply had reached vdd (margin -0.01 mV), and at ss_cold the triangle's reset did not release on its 33 us leg at all, so the figure could not be measured. The delays are longer than the leg, so the two releases say nothing about the threshold.
+- Fix: the recovery now stops 20 mV below the rising threshold of the 0.2 V/ms triangle and rests there for 1 ms, where reset must stay asserted, and then climbs at the triangle's slope. The row counts releases before the climb, and the deck also prints the supply at the release on the climb, less that threshold.
