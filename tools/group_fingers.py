@@ -102,13 +102,15 @@ def group(extracted, schematic, cell):
             key, fingers = mos_class(nodes, model, params)
             wanted[key].append((nodes, params, fingers))
 
-    for key in set(drawn) | set(wanted):
+    differences = []
+    for key in sorted(set(drawn) | set(wanted), key=str):
         have, need = len(drawn.get(key, [])), sum(fingers for *_, fingers in wanted.get(key, []))
         if have != need:
             model, gate, bulk, pair, length, width = key
-            raise NetlistError(
-                f"{model} gate {gate}, between {' and '.join(sorted(pair))}, l {length} nm, fingers of "
-                f"{width} nm: {have} drawn, {need} in the schematic")
+            differences.append(f"{model} gate {gate}, between {' and '.join(sorted(pair))}, l {length} nm, "
+                               f"fingers of {width} nm: {have} drawn, {need} in the schematic")
+    if differences:
+        raise NetlistError("; ".join(differences))
 
     devices = []
     for key in sorted(wanted, key=str):
