@@ -51,6 +51,13 @@ xml1 out pbias ls vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xml2 out pbias ls vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit source
 xml3 out pbias ls vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; unit source
 
+* HYSTERESIS
+* While out is low, a quarter of a unit source is fed into o1, so inp must rise 2 to 3 mV further
+* above inn before out goes high. The falling trip, which sets falling_threshold, moves by 1 mV at
+* most. The switch is placed on the supply side, so out's swing couples into hs and not into o1.
+xmhw hs out ls vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long and narrow, so it stays off until out has fallen well below ls
+xmhs o1 pbias hs vdd sg13_lv_pmos w=0.6u l=10u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; quarter of a unit, about 2.5 nA
+
 * POWER-DOWN STATE
 xmpn n2 pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; turns the mirror off
 xmpo vdd pd o1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; lifts o1 so out stays low

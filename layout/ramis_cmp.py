@@ -35,7 +35,7 @@ DIFFUSION_STACK = -2000
 UPPER_BASE = 1000  # upper row above the top track
 LOWER_BASE = 2700  # lower row below the bottom track
 
-NETS = ["vdd", "pbias", "ts", "keep", "pd", "cs", "d1", "inp", "inn", "d2", "n2", "o1", "ls", "out", "vss"]
+NETS = ["vdd", "pbias", "ts", "keep", "pd", "cs", "d1", "inp", "inn", "d2", "n2", "o1", "ls", "hs", "out", "vss"]
 PORTS = ["vdd", "vss", "pd", "pbias", "inp", "inn", "out"]
 
 # DEVICES
@@ -55,6 +55,8 @@ DEVICES = {
     "xm4b": ("nmos", "1u", "10u", "o1", "n2", "vss"),
     "xm7": ("nmos", "0.3u", "2u", "out", "o1", "vss"),
     "xmls": ("pmos", "1u", "0.5u", "ls", "pd", "vdd"),
+    "xmhw": ("pmos", "0.15u", "10u", "hs", "out", "ls"),
+    "xmhs": ("pmos", "0.6u", "10u", "o1", "pbias", "hs"),
     "xmpn": ("nmos", "0.3u", "0.5u", "n2", "pd", "vss"),
     "xmpo": ("nmos", "0.3u", "0.5u", "vdd", "pd", "o1"),
     "dummy": ("pmos", "2u", "5u", "cs", "cs", "cs"),
@@ -75,7 +77,7 @@ COLUMNS = [
      "lower": [("cs", ["ntap:cs", "dummy", "xm2c", "xm1c", "ntap:cs", "xm1d", "xm2d", "dummy", "ntap:cs"])]},
     {"upper": [("vdd", ["ntap:vdd", "xmts", "xmt1", "xmt2", "xmt3", "ntap:vdd", "xmt4", "xmt5", "xmt6",
                         "xmhd", "xmho", "ntap:vdd"])],
-     "lower": [("vdd", ["ntap:vdd", "xmc1", "xmc2", "xmls", "xml1", "xml2", "xml3", "ntap:vdd"]),
+     "lower": [("vdd", ["ntap:vdd", "xmc1", "xmc2", "xmls", "xml1", "xml2", "xml3", "ntap:vdd", "xmhw", "xmhs", "ntap:vdd"]),
                ("keep", ["ntap:keep", "xmht", "ntap:keep"])]},
     {"upper": [(None, ["ptap", "xm3a", "xm4a", "ptap", "xmtn", "xmpn", "ptap"])],
      "lower": [(None, ["ptap", "xm4b", "xm3b", "ptap", "xm7", "xmpo", "ptap"])]},
