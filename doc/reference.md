@@ -69,7 +69,7 @@ The reference is PTAT in this kit, so the divider adds a CTAT term. An npn13G2 (
 
 V_fall = c Vbe + vref / k_high and V_rise = c Vbe + vref / k_low,
 
-with c = 94 / (26 + 94) = 0.783, k_high = 0.380 while ok is high and k_low = 0.358 while the hysteresis segment is in the string. The unit counts are arguments of `tools/write_divider.py`, which writes `cells/ramis_div.spice`. Vbe falls by about 1.6 mV/C, so c Vbe falls by 1.3 mV/C, and vref/k_high rises by about as much (vref gains about 0.49 mV/C). The gain on vref errors (mismatch, corner spread, kicks) is 1/k_high = 2.6, against 4.8 for a plain divider. Only the vref/k part scales with the segment, so the hysteresis is about vref (1/k_low - 1/k_high), 31 to 38 mV.
+with c = 94 / (26 + 94) = 0.783, k_high = 0.380 while ok is high and k_low = 0.358 while the hysteresis segment is in the string. The unit counts are arguments of `tools/write_divider.py`, which writes `cells/ramis_div.spice`. Vbe falls by about 1.6 mV/C, so c Vbe falls by 1.3 mV/C, and vref/k_high rises by about as much (vref gains about 0.49 mV/C). The gain on vref errors (mismatch, corner spread, kicks) is 1/k_high = 2.6, against 4.8 for a plain divider. Only the vref/k part scales with the segment, so the hysteresis is about vref (1/k_low - 1/k_high), 31 to 38 mV. The comparator adds 2 to 3 mV of hysteresis of its own at its input, on the rising trip only, so V_rise sits 7 to 9 mV higher and the trip bench gives 41 to 47 mV of hysteresis at the three corners on the extracted core.
 
 The plot shows the reference and divider alone at DC (benches/div_dc.sp, schematic), at the three process corners from 0 to 70 C. It was made by `make vfall-plot`, which runs that bench through `signoff sim` and writes doc/vfall_temp.png.
 
