@@ -84,7 +84,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_ref | M1 and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4, start-up on the gate node; stays on in power-down |
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
 | ramis_div | npn13G2 leg of 26 rhigh units beside a plain leg of 94 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
-| ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
+| ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
 The whole macro draws 241 nA at tt when active and 49.9 nA in power-down (idd bench, the run above). The reference alone draws 11.0 nA at tt (ref_start bench).
@@ -96,7 +96,7 @@ The reference is described in `doc/reference.md`, with the device sweep that cho
 | Cell | Script | Size | Matching | Wiring (Magic, C only) |
 |---|---|---|---|---|
 | ramis_ref | `layout/ramis_ref.py` | 64.7 x 75.4 um | M1's four strips at the centre of the M2 array, five rows of 24 M2 fingers on either side, M1-sized dummies at the centre of the other rows and dummies at every row end | 475 fF |
-| ramis_cmp | `layout/ramis_cmp.py` | 188.8 x 37.2 um | input pair ABBA over BAAB with a dummy at each row end, mirror 3a 4a over 4b 3b, the 2 pF MIM beside them | 184 fF |
+| ramis_cmp | `layout/ramis_cmp.py` | 203.4 x 37.2 um | input pair ABBA over BAAB with a dummy at each row end, mirror 3a 4a over 4b 3b, hysteresis source and switch in the lower vdd row, the 2 pF MIM beside them | 209 fF |
 
 Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Both cells are DRC clean in the kit's KLayout deck and match their schematics in signoff's LVS. `signoff/ramis_ref.toml` and `signoff/ramis_cmp.toml` sign each off alone, on its extracted netlist, with line_sensitivity_extracted (ref_line) and comparator_stability_extracted (benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on both GDS files (`make rules`).
 

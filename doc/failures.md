@@ -137,7 +137,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 
 - Seen in: benches/cmp_alone.sp (comparator alone, Gear order 2, 356 uV of seeded input noise) on the schematic, 4 to 8 extra edges at tt and ss_cold over seeds 1 to 6, and 0 to 2 at ff_hot.
 - Cause: the comparator has no hysteresis of its own, and the schematic carries no wire load on o1 and out, so the output follows the input noise through the crossing. The extracted netlist puts 18.6 fF on o1 and 14.2 fF on out, which slows the second stage enough for one edge per crossing. The extracted devices with their wiring capacitors removed chatter as the schematic does. Without noise the comparator makes one edge per crossing at every corner, so it does not ring by itself.
-- State: comparator_stability_extracted is met at the three corners on the extracted netlist, 0 extra edges for seeds 1 to 6 at tt and ss_cold. The margin is thin: at twice the noise one of three seeds at tt gives 2 extra edges, and at three times two of three give 6. In the macro the divider's hysteresis segment switches on the comparator's decision, and comparator_stability is met with 8.3 mV of supply noise. Listed as comparator-margin in signoff/pending.
+- State: comparator_stability_extracted is met at the three corners on the extracted netlist, 0 extra edges for seeds 1 to 6 at tt and ss_cold. The margin is thin: at twice the noise one of three seeds at tt gives 2 extra edges, and at three times two of three give 6. In the macro the divider's hysteresis segment switches on the comparator's decision, and comparator_stability is met with 8.3 mV of supply noise.
+- Tried: a quarter of a pbias unit fed into o1 while out is low, through a switch gated by out. With a 0.3u/0.5u switch between the source and o1 the hysteresis at the input was 2.49, 2.23 and 1.12 mV at tt, ss_cold and ff_hot, but the falling trip moved by 1.76 mV at ff_hot, because the short switch conducts while out droops near the trip. A 0.15u/2u switch still moved it by 1.24 mV. A 0.15u/10u switch was clean at the bench's noise, but at twice the noise out's swing coupled through its gate into o1 and gave 2 extra edges at ss_cold. With the switch moved to the supply side the coupling went, but 0.5u/10u (2.26 mV at ss_cold) was still crossed by the doubled noise.
+- Fix: the switch (0.15u/10u, gated by out) sits between ls and the source, and the source is 0.6u/10u, 2.4 to 2.7 nA. The static input hysteresis is 2.4 to 2.7 mV at tt and ss_cold and 1.7 to 1.8 mV at ff_hot, schematic and extracted. cmp_alone gives 0 extra edges at the three corners for seeds 1 to 6 at the bench's noise and at twice it, on the schematic and the extracted netlist. Only the rising trip moves, and the source draws nothing while out is high or in power-down. The whole circuit's hysteresis rises from 33.6 to 38.0 mV to 40.9 to 46.7 mV (trip at the three corners and 0, 27 and 70 C, extracted core), fast_detection is 3.79 us and wakeup_time 16.5 us at ss_cold (signoff sim).
 
 ## Dip recovery against a threshold of the same slope
 
