@@ -21,7 +21,7 @@ CONTACT = 0.16
 BAR = 0.45
 TRUNK_WIDTH = 0.6
 TRUNK_PITCH = 1.4
-TRUNKS = ["kick", "vdd", "y", "x", "vref", "vss"]  # vss is nearest the devices, so the tie rows reach it
+TRUNKS = ["z", "kick", "vdd", "y", "x", "w", "vref", "vss"]  # vss is nearest the devices, so the tie rows reach it
 GAP = 0.6
 TIE_HEIGHT = 0.5
 
@@ -152,37 +152,39 @@ def row(*parts):
     return placed
 
 
-def finger_row(center):
-    half = dict(w="3.6u", l="0.5u", ng=24)
+def finger_row(*center):
+    half = dict(w="9u", l="0.5u", ng=60)
     dummy = dict(w="0.3u", l="0.5u", ng=2)
     return row(
         (Device, "vss vss vss", dummy),
         (Device, "vref x x", half),
-        center,
+        *center,
         (Device, "vref x x", half),
         (Device, "vss vss vss", dummy),
     )
 
 
-strip_dummy = (Device, "vss vss vss", dict(w="1.2u", l="0.13u", ng=4))
-strip_pair = (Device, "vss x vref", dict(w="1.2u", l="0.13u", ng=4))
-cascode = dict(w="230u", l="2u", ng=23)
+# M1 is two series halves, each eight 1.2u strips
+strip = dict(w="9.6u", l="0.13u", ng=8)
+strip_dummies = [(Device, "vss vss vss", strip)] * 2
+strip_pair = [(Device, "w x vref", strip), (Device, "vss x w", strip)]
+cascode = dict(w="300u", l="2u", ng=30)
 
 bands = [
-    row((Device, "y x vdd", cascode)),
-    row((Device, "y x vdd", cascode)),
+    row((Device, "z y vdd", cascode)),
+    row((Device, "z y vdd", cascode)),
+    row((Device, "y x z", cascode)),
+    row((Device, "y x z", cascode)),
     row(
-        (Device, "vss x kick", dict(w="0.3u", l="0.13u", ng=1)),
+        (Device, "vss x kick", dict(w="0.3u", l="0.18u", ng=1)),
         (Device, "x kick vdd", dict(w="0.15u", l="10u", ng=1)),
         (Device, "kick kick vdd", dict(w="2.5u", l="2u", ng=1)),
-        (Device, "x x y", dict(w="110u", l="2u", ng=11)),
+        (Device, "x x y", dict(w="140u", l="2u", ng=14)),
         (Capacitor, "vdd kick", dict(size=10)),
     ),
-    finger_row(strip_dummy),
-    finger_row(strip_dummy),
-    finger_row(strip_pair),
-    finger_row(strip_dummy),
-    finger_row(strip_dummy),
+    *[finger_row(*strip_dummies) for _ in range(5)],
+    finger_row(*strip_pair),
+    *[finger_row(*strip_dummies) for _ in range(5)],
 ]
 
 right_edge = max(part.x + part.width for band in bands for part in band) + 1.0

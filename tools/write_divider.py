@@ -6,11 +6,11 @@ import pathlib
 
 # STRING
 UNIT_LENGTH_UM = 62.0  # 201 kohm at tt, 1360 ohm/sq, w = 0.5 um
-DIODE_UNITS = 26  # leg under the npn13G2 diode
-PLAIN_UNITS = 94  # leg straight from the head switch, sets the junction share c
+DIODE_UNITS = 30  # leg under the npn13G2 diode
+PLAIN_UNITS = 91  # leg straight from the head switch, sets the junction share c
 SEGMENT_UNITS = 2
 BOTTOM_UNITS = 12
-FINE_LENGTH_UM = 29.7
+FINE_LENGTH_UM = 21.0
 
 # R(l) = 0.32 kohm + 3.238 kohm/um * l at tt, w = 0.5 um (fit to two lengths)
 OFFSET_KOHM = 0.32
