@@ -19,7 +19,7 @@ xm1b_4 w x vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3
 xm1b_5 w x vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm1b_6 w x vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xm1b_7 w x vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-* M2 0.15u fingers at 0.5u: width term tracks M1 over corners; 2640 squares set vref near 200 mV
+* M2 0.15u fingers at 0.5u: width term tracks M1 over corners; 396 squares set vref near 200 mV
 xm2_0 x x vref vss sg13_lv_nmos w=9u l=0.5u ng=60 as=1.755p ad=1.71p ps=32.7u pd=31.8u
 xm2_1 x x vref vss sg13_lv_nmos w=9u l=0.5u ng=60 as=1.755p ad=1.71p ps=32.7u pd=31.8u
 xm2_2 x x vref vss sg13_lv_nmos w=9u l=0.5u ng=60 as=1.755p ad=1.71p ps=32.7u pd=31.8u
