@@ -69,6 +69,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: ref_line with 30 mismatch samples at tt. σ(vref) is 8.34 mV with M1 at 4 x 0.3u/0.13u.
 - Tried: M1 at 17 x 0.6u/0.13u (1.33 um2) and M2 at 20 x 9u/0.5u, ng=60, with M3 at 14 units and the start-up devices scaled. σ(vref) fell to 3.21 mV (signoff, 30 samples), but the line sensitivity rose to about 9800 ppm/V at tt and 14500 ppm/V at ff and 70 C (scratch DC runs, not signoff), vref fell to 176.9 mV and ff moved -3.1 % from tt. A lower current density in the pair flips the sign of the corner shift (28 x 0.3u/0.13u gave ss +6 %, ff -6.6 %), and 14 strips of 0.6u gave good corners but σ 3.94 mV.
 - State: attempt 1 of the falling_threshold_mismatch row with a larger M1. Not taken into the cell, because it breaks line_sensitivity at ff_hot, a row that is met. The next step is a better cascode of M3, so the larger pair keeps its line sensitivity.
+- Attempt 2, a larger parallel pair with M4 cascoded: a new M5 above M4 (same width, gate at y) on the old pair cut the line sensitivity from 5053 to 1756 ppm/V at tt and from 8270 to 2497 ppm/V at ff_hot. Widening M5 to 193 units made it worse at 0 C (5458 ppm/V at tt). With M5 in place, parallel pairs of 17 x 0.6u, 40 x 0.3u and 8 x 1.2u at 0.13u, with M2 at 20 to 30 units of 9u/0.5u, gave σ(vref) 2.8 to 3.3 mV and line sensitivity up to 4415 ppm/V, but vref was only 175 to 178 mV and the corner shift -3.6 % to -8.3 %. Shortening M2 to 0.35 or 0.25u mended the corners but brought vref down to 150 to 167 mV (scratch DC runs, and mismatch runs with signoff's seeds). Cause: the current is fixed, so a wider M1 runs at a lower current density, vref falls by about n UT per e-fold of width and the corner shift changes sign. The threshold's error follows σ(vref)/vref, so part of the gain is lost. Not kept.
+- Attempt 3, three M1 devices in series (8 x 0.6u/0.13u each, M2 at 8 to 12 units): σ(vref) 3.15 mV, vref 222 to 230 mV, but ff at 0 C +3.8 % (scratch runs). Not kept for the corner spread.
+- Attempt 4, two M1 halves in series (8 x 1.2u/0.13u each), M2 at 22 x 9u/0.5u ng=60, M3 at 14 units, M4 at 60 units with M5 (60 units) above it, the divider retuned to c = 0.752 and k_high = 0.354: σ(vref) 2.43 mV, and the trip's σ over 30 samples at tt 9.01 mV (0.970 to 1.013 V), against the aim of 10 mV (signoff sim, schematic). The start-up device mn went from 0.13 to 0.18 um long, because at 0.13 um the start-up took 201.3 us at ss_cold, just over the limit; it is now 114.6 us. Of the threshold's σ, 7.3 mV comes from the reference, 2.2 mV from the divider and about 3.5 mV from the comparator's offset (scratch runs with the kit's mismatch switched off block by block). Kept.
 
 ## Supply kick through M4, smaller M4
 
