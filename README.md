@@ -81,9 +81,9 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 
 | Cell | Function |
 |---|---|
-| ramis_ref | M1 and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4, start-up on the gate node; stays on in power-down |
+| ramis_ref | M1 (two halves in series) and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4 and M5, start-up on the gate node; stays on in power-down |
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
-| ramis_div | npn13G2 leg of 26 rhigh units beside a plain leg of 94 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
+| ramis_div | npn13G2 leg of 30 rhigh units beside a plain leg of 91 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
@@ -95,12 +95,12 @@ The reference is described in `doc/reference.md`, with the device sweep that cho
 
 | Cell | Script | Size | Matching | Wiring (Magic, C only) |
 |---|---|---|---|---|
-| ramis_ref | `layout/ramis_ref.py` | 64.7 x 75.4 um | M1's four strips at the centre of the M2 array, five rows of 24 M2 fingers on either side, M1-sized dummies at the centre of the other rows and dummies at every row end | 475 fF |
+| ramis_ref | `layout/ramis_ref.py` | 142 x 146 um | the two M1 halves in the middle of eleven rows of M2 fingers, M1-sized dummies in the other rows and dummies at every row end, M4 and M5 in two rows each | 1612 fF |
 | ramis_cmp | `layout/ramis_cmp.py` | 203.4 x 37.2 um | input pair ABBA over BAAB with a dummy at each row end, mirror 3a 4a over 4b 3b, hysteresis source and switch in the lower vdd row, the 2 pF MIM beside them | 209 fF |
 
 Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Both cells are DRC clean in the kit's KLayout deck and match their schematics in signoff's LVS. `signoff/ramis_ref.toml` and `signoff/ramis_cmp.toml` sign each off alone, on its extracted netlist, with line_sensitivity_extracted (ref_line) and comparator_stability_extracted (benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on both GDS files (`make rules`).
 
-In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 340 fingers as a device of its own, which nearly doubles the time of every whole-circuit run. `tools/group_fingers.py` therefore writes them back as the schematic's 88 instances, with their shares of the junction areas and all of Magic's capacitance, and fails if the fingers of any device class do not add up to the schematic's. The reference's own configuration judges Magic's netlist as written.
+In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 1678 fingers as a device of its own, which would make every whole-circuit run several times slower. `tools/group_fingers.py` therefore writes them back as the schematic's 176 instances, with their shares of the junction areas and all of Magic's capacitance, and fails if the fingers of any device class do not add up to the schematic's. The reference's own configuration judges Magic's netlist as written.
 
 ![Reference layout](doc/ramis_ref_layout.png)
 
