@@ -4,7 +4,7 @@
 * Reset must not release below the rising threshold after any of them. The deck sets v_dip.
 * Dips are 2 ms apart, so each starts from the state of a power-up 2 ms earlier. At ss_cold the hold
 * and both timers are flat within 1 ms of the supply coming back, but mem charges through a diode and
-* still rises by about 12 mV each time the wait doubles. At tt all of them are flat within 0.2 ms.
+* still rises by about 15 mV each time the wait doubles. At tt all of them are flat within 0.2 ms.
 .param v_top={vdd}
 .include benches/thresholds.inc
 .param t_edge=10u t_short=50u t_long=500u t_fast=100u t_slow=1m t_settle=2m
