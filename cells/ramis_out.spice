@@ -26,7 +26,7 @@ xhcap hsense vss cap_cmim w=4.5u l=4.5u
 xhup vdd holdx cap_cmim w=4.5u l=4.5u
 
 * DEEP-DIP DETECTOR
-* mem keeps the supply level of before a dip. On a slow fall, or down to about 0.6 V, xkn carries
+* mem keeps the supply level of before a dip. On a slow fall, or down to 0.5 to 0.65 V, xkn carries
 * the charge that xkp lets out of mem, so mem follows vdd a threshold above it. Below that xkn is
 * off, mem stays up, and kill rises from mem and empties hsense and both timer capacitors, so a
 * deep dip restarts the sequence as a power-up does.
@@ -36,8 +36,8 @@ xkd mem mem vdd mem sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 xkc mem vss cap_cmim w=6.3u l=6.3u
 * 1u/0.13u: turns on once vdd is a threshold below mem
 xkp kill vdd mem mem sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.3u/10u thick oxide: 4 nA at 0.55 to 0.7 V over corners and tens of nA at 0.85 V, so only
-* a fall below the operating range escapes it. The thin-oxide device still carried mem down to 0.25 V.
+* 0.3u/10u thick oxide: 4 nA at 0.5 to 0.65 V over corners and 50 to 150 nA at 0.85 V, so only
+* a fall below the operating range escapes it. A thin-oxide device here carries mem down to 0.25 V.
 xkn kill vdd vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3u/0.5u: discharge hsense and the timers
 xkh hsense kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
