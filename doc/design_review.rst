@@ -158,8 +158,8 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        restarts the sequence as a power-up does. The wake-up timer is also reset while the comparator
        reads "supply low". The rows deep_dip_150, deep_dip_300 and deep_dip_450 (cold at ss_cold, hot at
        tt and 70 C) dip four times each and find no release below the rising threshold that the deck
-       measures. The detector itself barely acts (mem follows vdd down on a 10 us edge), so after 50 us
-       dips to 0.3 and 0.45 V at ss_cold the ready timer does not restart.
+       measures. A thick-oxide pull-down on kill lets go of mem below 0.5 to 0.65 V, so kill rises in
+       every deep dip and both timers restart.
      - deep_dip rows, deep-dip-detector pending
    * - R18
      - The comparator is held only by pd, so on power-up it reads "good" before deciding, and the ready

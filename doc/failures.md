@@ -149,3 +149,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: the dip bench, which compared the first release after a 50 us dip to 0.3 V and a 100 us recovery with the rising threshold of a 0.2 V/ms triangle, so the comparator and timer delays on the fast recovery could hide a low threshold after the dip.
 - Tried: the rising threshold taken on a triangle leg as steep as the recovery (about 9 mV/us). At tt the release came 13 mV above it, but at ff_hot both releases came only after the supply had reached vdd (margin -0.01 mV), and at ss_cold the triangle's reset did not release on its 33 us leg at all, so the figure could not be measured. The delays are longer than the leg, so the two releases say nothing about the threshold.
 - Fix: the recovery now stops 20 mV below the rising threshold of the 0.2 V/ms triangle and rests there for 1 ms, where reset must stay asserted, and then climbs at the triangle's slope. The row counts releases before the climb, and the deck also prints the supply at the release on the climb, less that threshold.
+
+## Deep-dip detector let mem follow the supply down
+
+- Seen in: the deep_dip benches, where kill stayed below 18 mV at tt and 70 C and rose only for dips to 0.15 V at ss_cold. A deck of ramis_out alone (a 10 nA PMOS diode for pbias, cmp following vdd above 1.0 V) with a 10 us fall from 1.14 to 0.3 V at ss and 0 C showed about 1.8 nA from mem into xkp's source for the whole edge, while xkd, body and junction currents were 0.04 nA or less. mem fell from 1.096 to 0.598 V, kill peaked at 4.2 mV and rcap only fell to 0.30 V.
+- Cause: xkp and xkn form an inverter that runs from mem with vdd as its input. The thin-oxide xkn sinks hundreds of nA at mid-supply, so mem follows vdd down a subthreshold VSG above it whenever its charge rate (C dV/dt, about 1.5 nA for 20 fF) is below what xkn sinks, which holds until vdd is below about 0.25 V.
+- Tried: a pull-down fed from the bias (1.5 nA) plus a zero-VGS leak, with two 0.15u/10u PMOS in series as xkp. kill reached only 0.16 V for a 0.45 V dip at ss and 0 C, and the long gates pulled mem down by their coupling to the well. A single 0.15u/10u xkp with the same sink emptied the capacitors at ss and 0 C, but kill reached only 0.08 V at tt and 70 C, because a sink as large as C dV/dt is the failing condition. A thick-oxide xkn with mem still at 20 fF reached 0.20 V at tt and 70 C.
+- Fix: xkn is a thick-oxide sg13_hv_nmos 0.3u/10u, which lets go of mem below 0.5 to 0.65 V, and mem is 60 fF. On the block alone kill peaks at 0.88 to 0.90 V at ss and 0 C and 0.59 to 0.62 V at tt and 70 C for dips to 0.45, 0.3 and 0.15 V, and at 22 mV at most on the 1 us step of the detect bench. In the whole circuit (signoff sim) kill reaches 0.88 V at ss_cold and 0.59 to 0.72 V at 70 C in every dip of deep_dip_450 and deep_dip_300, rcap and wcap are emptied, and the rows are met at 42.1 mV (ss_cold) and 3.6 to 4.6 mV (70 C). function has no error at tt and ss_cold, powerup_100us is met with 73.5 mV at ss_cold, wakeup_time is 14.4 us at ss_cold, and idd is 238.6 nA active and 49.4 nA in power-down at tt.
+- State: fixed. The release margins after the 1 ms recoveries at 70 C are small, and while vdd is near 0.3 to 0.4 V on a power-up kill floats to 100 to 240 mV, which only presses a reset that is already asserted.
