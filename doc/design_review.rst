@@ -160,7 +160,7 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        tt and 70 C) dip four times each and find no release below the rising threshold that the deck
        measures. A thick-oxide pull-down on kill lets go of mem below 0.5 to 0.65 V, so kill rises in
        every deep dip and both timers restart.
-     - deep_dip rows, deep-dip-detector pending
+     - deep_dip rows
    * - R18
      - The comparator is held only by pd, so on power-up it reads "good" before deciding, and the ready
        timer lasts about 50 us at ss_cold, not the 0.5 ms of its comment.

@@ -1,6 +1,6 @@
 # RAMIS
 
-RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
+RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio, and the comparator adds 2 to 3 mV of its own at its input. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
 
 Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The core, reference and comparator, is drawn by two klayout.db scripts with the kit's PCells, and every whole-circuit run simulates its extracted netlists. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`.
 
@@ -23,28 +23,28 @@ Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rh
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/ramis.toml` on the schematic, with no layout extracted, in a clone of the design as it stands here. The run took about 40 minutes on 8 cores. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from the CI run of commit 6b1a893 (a clean clone, `bash .ci/run` with an empty HOME), whose `signoff run signoff/ramis.toml` took 62 minutes on 8 cores. The commits after it change documents only. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
-| falling_threshold | 0.996 to 1.023 V | ss_cold 0 C, ff_hot 70 C | 0.93 to 1.07 V | met |
-| falling_threshold_mismatch | 0.948 to 1.069 V, σ 23.5 mV | 30 samples | 0.93 to 1.07 V | met |
-| hysteresis | 32.2 to 37.7 mV | tt 0 C, ff_hot 70 C | 20 to 50 mV | met |
-| hysteresis_mismatch | 31.0 to 38.0 mV | 30 samples | 20 to 50 mV | met |
-| powerup_100us | +48.0 mV | ff_hot | at least 0 | met |
-| powerup_10ms | +0.55 mV | ff_hot | at least 0 | met |
-| line_sensitivity | 8270 ppm/V | ff_hot | at most 10000 ppm/V | met |
-| line_sensitivity_typical (goal) | 5053 ppm/V | tt | at most 2000 ppm/V | missed, stretch |
-| fast_detection | 2.41 us | tt | at most 10 us | met |
-| wakeup_time | 14.8 us | ss_cold | at most 20 us | met |
+| falling_threshold | 0.988 to 1.000 V | ss_cold 0 C, ss_cold 70 C | 0.93 to 1.07 V | met |
+| falling_threshold_mismatch | 0.977 to 1.009 V, σ 8.5 mV | 30 samples | 0.93 to 1.07 V | met |
+| hysteresis | 40.1 to 46.1 mV | ff_hot 0 C, ss_cold 70 C | 20 to 50 mV | met |
+| hysteresis_mismatch | 41.2 to 43.6 mV | 30 samples | 20 to 50 mV | met |
+| powerup_100us | +51.9 mV | ff_hot | at least 0 | met |
+| powerup_10ms | +0.89 mV | ff_hot | at least 0 | met |
+| line_sensitivity | 3296 ppm/V | ff_hot | at most 10000 ppm/V | met |
+| line_sensitivity_typical (goal) | 2246 ppm/V | tt | at most 2000 ppm/V | missed, stretch |
+| fast_detection | 2.25 us | tt | at most 10 us | met |
+| wakeup_time | 17.4 us | ss_cold | at most 20 us | met |
 | wakeup_held | 0 releases | every corner | 0 | met |
-| supply_current_active | 241 nA | tt | at most 450 nA | met |
-| supply_current_pd | 49.9 nA | tt | at most 60 nA | met |
+| supply_current_active | 238 nA | tt | at most 450 nA | met |
+| supply_current_pd | 52.7 nA | tt | at most 60 nA | met |
 | function_typical | 0 errors | tt | 0 | met |
 | function_corners | 0 errors | every corner | 0 | met |
-| comparator_stability | 0 extra edges at tt and ss_cold; the ff_hot run stops | ff_hot | 0 | pending |
-| bias_startup | 6.2 us | ss_cold | at most 10 us | met |
-| reference_startup | 72 us | ss_cold | at most 200 us | met |
+| comparator_stability | 0 extra edges | every corner | 0 | met |
+| bias_startup | 3.17 us | ss_cold | at most 10 us | met |
+| reference_startup | 136.5 us | ss_cold | at most 200 us | met |
 | model_agreement | not built | | at most 5 mV | pending |
 | false_trip (goal) | not built | | below 1e-6 | stretch |
 
@@ -53,14 +53,18 @@ Rows of our own:
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
 | function_hot_dip | 0 errors | tt, 70 C | 0 | met |
-| dip_recovery | +48.1 mV | ff_hot | at least 0 | met |
+| bias_startup_high_supply | 2.99 us | ss_cold at 1.26 V | at most 10 us | met |
+| dip_recovery | 0 releases | every corner | 0 | met |
+| hysteresis_after_deep_triangle | 40.8 to 44.4 mV | ss_cold, ff_hot | 20 to 50 mV | met |
 | powerup_between_thresholds | 0 releases | every corner | 0 | met |
-| deep_dip_150_cold, _300_cold, _450_cold | +89.7, +14.0, +8.8 mV | ss_cold | at least 0 | met |
-| deep_dip_150_hot, _300_hot, _450_hot | +5.7, +4.7, +3.7 mV | tt, 70 C | at least 0 | met |
+| deep_dip_150_cold, _300_cold, _450_cold | +108.5, +80.0, +40.4 mV | ss_cold | at least 0 | met |
+| deep_dip_150_hot, _300_hot, _450_hot | +7.4, +6.1, +4.9 mV | tt, 70 C | at least 0 | met |
 | plateau_below_falling | 0 releases | every corner | 0 | met |
 | plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries) and compare each release with the rising threshold that the deck measures on a triangle. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp).
+The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is at most 3409 ppm/V on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
+
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries) and compare each release with the rising threshold that the deck measures on a triangle. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp). hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
 
 Over 0 to 70 C the threshold moves by less than 10 mV at each corner, because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
@@ -87,7 +91,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
-The whole macro draws 241 nA at tt when active and 49.9 nA in power-down (idd bench, the run above). The reference alone draws 11.0 nA at tt (ref_start bench).
+The whole macro draws 238 nA at tt when active and 52.7 nA in power-down (idd bench, the run above). The reference alone draws 14.3 nA at tt (ref_start bench).
 
 The reference is described in `doc/reference.md`, with the device sweep that chose M1 and M2. The design review of the plan is `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
 
@@ -124,7 +128,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes over an hour, most of it the whole-circuit configuration.
 
 ## Layout of the repository
 

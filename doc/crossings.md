@@ -12,7 +12,7 @@ The sign-off corners pair slow process with cold and low supply, and fast proces
 
 ## Results
 
-From `make crossings` on the schematic (no layout extracted), with the bias pair at 4u/4u:
+From `make crossings` on the schematic (no layout extracted), with the bias pair at 4u/4u, but before the larger reference pair, the comparator's own hysteresis and the deep-dip detector change. The crossings have not been run again since.
 
 | Bench | Figure | tt | ss_cold_high | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Limit |
 |---|---|---|---|---|---|---|---|

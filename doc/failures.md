@@ -156,4 +156,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Cause: xkp and xkn form an inverter that runs from mem with vdd as its input. The thin-oxide xkn sinks hundreds of nA at mid-supply, so mem follows vdd down a subthreshold VSG above it whenever its charge rate (C dV/dt, about 1.5 nA for 20 fF) is below what xkn sinks, which holds until vdd is below about 0.25 V.
 - Tried: a pull-down fed from the bias (1.5 nA) plus a zero-VGS leak, with two 0.15u/10u PMOS in series as xkp. kill reached only 0.16 V for a 0.45 V dip at ss and 0 C, and the long gates pulled mem down by their coupling to the well. A single 0.15u/10u xkp with the same sink emptied the capacitors at ss and 0 C, but kill reached only 0.08 V at tt and 70 C, because a sink as large as C dV/dt is the failing condition. A thick-oxide xkn with mem still at 20 fF reached 0.20 V at tt and 70 C.
 - Fix: xkn is a thick-oxide sg13_hv_nmos 0.3u/10u, which lets go of mem below 0.5 to 0.65 V, and mem is 60 fF. On the block alone kill peaks at 0.88 to 0.90 V at ss and 0 C and 0.59 to 0.62 V at tt and 70 C for dips to 0.45, 0.3 and 0.15 V, and at 22 mV at most on the 1 us step of the detect bench. In the whole circuit (signoff sim) kill reaches 0.88 V at ss_cold and 0.59 to 0.72 V at 70 C in every dip of deep_dip_450 and deep_dip_300, rcap and wcap are emptied, and the rows are met at 42.1 mV (ss_cold) and 3.6 to 4.6 mV (70 C). function has no error at tt and ss_cold, powerup_100us is met with 73.5 mV at ss_cold, wakeup_time is 14.4 us at ss_cold, and idd is 238.6 nA active and 49.4 nA in power-down at tt.
-- State: fixed. The release margins after the 1 ms recoveries at 70 C are small, and while vdd is near 0.3 to 0.4 V on a power-up kill floats to 100 to 240 mV, which only presses a reset that is already asserted.
+- State: fixed. In the CI run of commit 6b1a893, deep_dip_150 also shows kill at 0.90 V (ss_cold) and 0.62 V (tt, 70 C), with rcap and wcap emptied. The release margins after the 1 ms recoveries at 70 C are small (4.9 to 7.4 mV in that run), and while vdd is near 0.3 to 0.4 V on a power-up kill floats to 100 to 240 mV, which only presses a reset that is already asserted.
