@@ -115,9 +115,10 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - M4 puts 460 um of drain on vdd, so a 1.14 to 0.85 V step in 1 us kicks the gate node and vref
        falls 32 mV, recovering on 0.5 nA. fast_detection misses at ss_cold.
      - serious
-     - Open in the reference. Smaller M4 devices were tried and starved M3 (see Design failures). The
-       junction divider gives the comparator more overdrive for the same supply step, so fast_detection
-       is now met at every corner, but the kick itself remains.
+     - Smaller M4 devices were tried and starved M3 (see Design failures). M5 now cascodes M4, so the
+       edge reaches the pair through M5 onto y, and the kick at ss_cold fell from 32 to 8.8 mV (a rerun
+       of the detect deck with vref saved). The junction divider gives the comparator more overdrive
+       for the same supply step, so fast_detection is met at every corner, but the kick remains.
      - fast_detection, reference-kick pending
    * - R13
      - The zero-VGS keeper of the comparator's common source spreads 5000 to 1 over corners, and cs
