@@ -66,7 +66,7 @@ The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same
 
 The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries) and compare each release with the rising threshold that the deck measures on a triangle. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp). hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
 
-Over 0 to 70 C the threshold moves by less than 10 mV at each corner, because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
+Over 0 to 70 C the threshold moves by 12 mV at most at each corner (ss_cold, the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
 ![Thresholds against temperature](doc/vfall_temp.png)
 
