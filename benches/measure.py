@@ -142,6 +142,18 @@ def edges_between(edges, start, end, rising):
     return [when for when, up in edges if up == rising and start <= when <= end]
 
 
+def releases_between(time, rst_n, vdd, start, end):
+    """Releases of rst_n from start to end; one already released at start counts too."""
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    return len(edges_between(edges, start, end, rising=True)) + int(is_released(time, rst_n, vdd, start))
+
+
+def check_resting(time, vdd, start, end, level):
+    resting = (time >= start) & (time <= end)
+    if np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"the supply does not rest at {level:g} V from {start:g} to {end:g} s")
+
+
 def mean_between(time, values, start, end):
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"window {start:g} to {end:g} s is outside the waveform")
@@ -222,11 +234,7 @@ def powerup_mid(wave, events):
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
     end = event(events, "t_end")
-    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
-    count = len(edges_between(edges, start, end, rising=True))
-    if is_released(time, rst_n, vdd, start):
-        count += 1
-    return {"releases": count, "v_mid": level}
+    return {"releases": releases_between(time, rst_n, vdd, start, end), "v_mid": level}
 
 
 def dip(wave, events, triangle):
@@ -234,27 +242,19 @@ def dip(wave, events, triangle):
 
     The supply at the first release on the climb that follows, less that threshold, is printed too.
     """
-    rising = triangle_threshold(triangle, events, "rising_v")
-    level = event(events, "plateau_v")
-    if abs(level - (rising - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
-        raise MeasureError(f"plateau {level:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {rising:g} V")
+    rising, level = level_below(triangle, events, "rising_v", "plateau_v")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     start, plateau, plateau_end = event(events, "t_dip"), event(events, "t_plateau"), event(events, "t_plateau_end")
     end = event(events, "t_dip_end")
     if not time[0] <= start < plateau < plateau_end < end <= time[-1] * (1 + 1e-9):
         raise MeasureError(f"dip {start:g} to {end:g} s is outside the waveform")
-    resting = (time >= plateau) & (time <= plateau_end)
-    if np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
-        raise MeasureError(f"the supply does not rest at {level:g} V after the dip")
+    check_resting(time, vdd, plateau, plateau_end, level)
     below = np.nonzero((time > start) & (time < plateau) & (vdd < POWERUP_START_V))[0]
     if not len(below):
         raise MeasureError("the supply never dips below 0.6 V")
     after = time[below[-1]]
     climb = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=after)
-    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
-    releases = len(edges_between(edges, climb, plateau_end, rising=True))
-    if is_released(time, rst_n, vdd, climb):
-        releases += 1
+    releases = releases_between(time, rst_n, vdd, climb, plateau_end)
     release = first_release_after_start(wave, end, after=after)
     return {"releases": releases, "release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
 
@@ -271,6 +271,15 @@ def triangle_threshold(triangle, events, name):
     if abs(echoed - value) > AGREEMENT_V:
         raise MeasureError(f"{name} = {echoed:g} V from the deck, but its triangle run gives {value:g} V")
     return value
+
+
+def level_below(triangle, events, name, level_name):
+    """A threshold of the deck's own triangle run, and the level the deck set 20 mV below it."""
+    threshold = triangle_threshold(triangle, events, name)
+    level = event(events, level_name)
+    if abs(level - (threshold - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
+        raise MeasureError(f"{level_name} {level:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {threshold:g} V")
+    return threshold, level
 
 
 def dip_releases(wave, events, triangle):
@@ -314,23 +323,14 @@ def deep_dip(wave, events, triangle):
 
 def plateau(wave, events, triangle):
     """Releases while the supply rests just below the falling threshold of the same deck."""
-    falling = triangle_threshold(triangle, events, "falling_v")
-    level = event(events, "plateau_v")
-    if abs(level - (falling - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
-        raise MeasureError(f"plateau {level:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {falling:g} V")
+    falling, level = level_below(triangle, events, "falling_v", "plateau_v")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     edge, end = event(events, "t_edge"), event(events, "t_plateau_end")
     if not time[0] < edge < end <= time[-1]:
         raise MeasureError(f"plateau {edge:g} to {end:g} s is outside the waveform")
-    resting = (time >= edge) & (time <= end)
-    if np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
-        raise MeasureError(f"the supply does not rest at {level:g} V")
+    check_resting(time, vdd, edge, end, level)
     start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
-    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
-    count = len(edges_between(edges, start, end, rising=True))
-    if is_released(time, rst_n, vdd, start):
-        count += 1
-    return {"releases": count, "plateau_v": level, "falling_v": falling}
+    return {"releases": releases_between(time, rst_n, vdd, start, end), "plateau_v": level, "falling_v": falling}
 
 
 def detect(wave, events):
@@ -347,10 +347,7 @@ def detect(wave, events):
 
 def wakeup(wave, events, triangle):
     """Wake-up time at vdd, and releases that a wake-up at 0.9 V or just below the falling threshold lets through."""
-    falling = triangle_threshold(triangle, events, "falling_v")
-    near = event(events, "near_v")
-    if abs(near - (falling - PLATEAU_BELOW_V)) > LEVEL_TOLERANCE_V:
-        raise MeasureError(f"wake-up level {near:g} V is not {1e3 * PLATEAU_BELOW_V:g} mV below {falling:g} V")
+    falling, near = level_below(triangle, events, "falling_v", "near_v")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
 
@@ -368,12 +365,9 @@ def wakeup(wave, events, triangle):
         low_start, low_end = event(events, name), event(events, name + "_end")
         if not time[0] < low_start < low_end <= time[-1]:
             raise MeasureError(f"wake-up {low_start:g} to {low_end:g} s is outside the waveform")
-        resting = (time >= low_start) & (time <= low_end)
-        if level is not None and np.max(np.abs(vdd[resting] - level)) > LEVEL_TOLERANCE_V:
-            raise MeasureError(f"the supply does not rest at {level:g} V during the wake-up at {low_start:g} s")
-        wrong += len(edges_between(edges, low_start, low_end, rising=True))
-        if is_released(time, rst_n, vdd, low_start):
-            wrong += 1
+        if level is not None:
+            check_resting(time, vdd, low_start, low_end, level)
+        wrong += releases_between(time, rst_n, vdd, low_start, low_end)
     return {"valid_us": 1e6 * (releases[0] - start), "wrong_releases": wrong, "near_v": near}
 
 
