@@ -69,3 +69,13 @@ def test_missing_cell_garbled_or_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "group_fingers.py"),
                              str(tmp_path / "none.spice"), SCHEMATIC, "pair"], capture_output=True, text=True)
     assert result.returncode == 1 and result.stdout == ""
+
+
+def test_output_does_not_depend_on_hash_seed():
+    outputs = set()
+    for seed in ("1", "2", "3"):
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "group_fingers.py"), MAGIC, SCHEMATIC, "pair"],
+                                capture_output=True, text=True, env=dict(os.environ, PYTHONHASHSEED=seed))
+        assert result.returncode == 0
+        outputs.add(result.stdout)
+    assert len(outputs) == 1

@@ -97,13 +97,15 @@ def group(extracted, schematic, cell):
         drawn[key].append((nodes, params))
 
     wanted = defaultdict(list)
+    instances = []  # in the schematic's order, so every build writes the devices alike
     for name, nodes, model, params, line in read_subckt(schematic, cell):
         if is_mos(nodes, model):
             key, fingers = mos_class(nodes, model, params)
             wanted[key].append((nodes, params, fingers))
+            instances.append((key, nodes, params, fingers))
 
     differences = []
-    for key in sorted(set(drawn) | set(wanted), key=str):
+    for key in sorted(set(drawn) | set(wanted), key=lambda key: repr(key[:3] + (sorted(key[3]),) + key[4:])):
         have, need = len(drawn.get(key, [])), sum(fingers for *_, fingers in wanted.get(key, []))
         if have != need:
             model, gate, bulk, pair, length, width = key
@@ -113,25 +115,24 @@ def group(extracted, schematic, cell):
         raise NetlistError("; ".join(differences))
 
     devices = []
-    for key in sorted(wanted, key=str):
+    for key, nodes, params, count in instances:
         fingers = drawn[key]
-        total = sum(count for *_, count in wanted[key])
-        for nodes, params, count in wanted[key]:
-            drain, gate, source, bulk = nodes
-            share = count / total
-            area = {net: [0.0, 0.0] for net in (drain, source)}  # junction area, perimeter
-            for (finger_drain, _, finger_source, _), finger in fingers:
-                for net, side in ((finger_drain, "d"), (finger_source, "s")):
-                    area[net][0] += number(finger["a" + side])
-                    area[net][1] += number(finger["p" + side])
-            if drain == source:
-                area[drain] = [value / 2 for value in area[drain]]
-            extra = " ".join(f"{name}={value}" for name, value in fingers[0][1].items()
-                             if name not in JUNCTION + ("w", "l", "ng"))
-            devices.append(
-                f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={params['w']} l={params['l']} "
-                f"ng={count} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
-                f"as={share * area[source][0]:.6g} ps={share * area[source][1]:.6g} {extra}".rstrip())
+        total = sum(fingers for *_, fingers in wanted[key])
+        drain, gate, source, bulk = nodes
+        share = count / total
+        area = {net: [0.0, 0.0] for net in (drain, source)}  # junction area, perimeter
+        for (finger_drain, _, finger_source, _), finger in fingers:
+            for net, side in ((finger_drain, "d"), (finger_source, "s")):
+                area[net][0] += number(finger["a" + side])
+                area[net][1] += number(finger["p" + side])
+        if drain == source:
+            area[drain] = [value / 2 for value in area[drain]]
+        extra = " ".join(f"{name}={value}" for name, value in fingers[0][1].items()
+                         if name not in JUNCTION + ("w", "l", "ng"))
+        devices.append(
+            f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={params['w']} l={params['l']} "
+            f"ng={count} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
+            f"as={share * area[source][0]:.6g} ps={share * area[source][1]:.6g} {extra}".rstrip())
 
     ports = next(line for line in open(extracted) if line.split()[:2] == [".subckt", cell])
     return "\n".join([f"* {cell}, extracted by Magic, fingers grouped as the schematic's instances by "
