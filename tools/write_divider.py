@@ -11,6 +11,7 @@ PLAIN_UNITS = 91  # leg straight from the head switch, sets the junction share c
 SEGMENT_UNITS = 2
 BOTTOM_UNITS = 12
 FINE_LENGTH_UM = 21.0
+PIECE_UNITS = 8  # units written as one rhigh instance
 
 # R(l) = 0.32 kohm + 3.238 kohm/um * l at tt, w = 0.5 um (fit to two lengths)
 OFFSET_KOHM = 0.32
@@ -39,12 +40,22 @@ def ratios(diode, plain, segment, bottom, fine):
     return share, k_high, k_low
 
 
-def chain(prefix, start, end, count, length):
+def leg(name, start, end, count, extra_um=0.0):
+    """The units of a leg as pieces of at most PIECE_UNITS units each, plus extra_um of strip in the first.
+
+    Each piece keeps its units' resistance, contacts included, and rhigh's mismatch scales with area,
+    so the leg keeps their spread and low-frequency noise with far fewer devices. The pieces keep the
+    string's capacitance spread out enough that its noise to 1 MHz stays that of the units.
+    """
+    pieces = -(-count // PIECE_UNITS)
+    sizes = [count // pieces + (index < count % pieces) for index in range(pieces)]
     lines = []
     node = start
-    for index in range(count):
-        below = end if index == count - 1 else f"{prefix}{index + 1}"
-        lines.append(f"xr{prefix}{index + 1} {node} {below} vss rhigh w=0.5u l={length:g}u b=0")
+    for index, size in enumerate(sizes):
+        extra = extra_um if index == 0 else 0.0
+        length = size * UNIT_LENGTH_UM + extra + (size - 1 + (extra > 0)) * OFFSET_KOHM / SLOPE_KOHM_PER_UM
+        below = end if index == pieces - 1 else f"{name}{index + 1}"
+        lines.append(f"xr{name}{index + 1} {node} {below} vss rhigh w=0.5u l={length:.3f}u b=0")
         node = below
     return lines
 
@@ -59,7 +70,7 @@ def netlist(diode, plain, segment, bottom, fine_length):
         f"* V_fall = c Vbe + vref / k_high and V_rise = c Vbe + vref / k_low, with c = {share:.4f},",
         f"* k_high = {k_high:.5f} and k_low = {k_low:.5f} from the unit counts below.",
         f"* {diode + plain + segment + bottom} units of {unit:.1f} kohm plus one of {fine * unit:.1f} kohm, "
-        f"{total / 1000:.2f} Mohm at tt.",
+        f"{total / 1000:.2f} Mohm at tt, written as pieces of up to {PIECE_UNITS} units.",
         ".subckt ramis_div vdd vss pd ok vdiv",
         "",
         "* HEAD SWITCH",
@@ -79,20 +90,20 @@ def netlist(diode, plain, segment, bottom, fine_length):
         "",
         "* DIODE LEG",
     ]
-    lines += chain("d", "dn", "m", diode, UNIT_LENGTH_UM)
+    lines += leg("d", "dn", "m", diode)
     if plain:
         lines += ["", "* PLAIN LEG"]
-        lines += chain("p", "top", "m", plain, UNIT_LENGTH_UM)
+        lines += leg("p", "top", "m", plain)
     lines += ["", "* HYSTERESIS SEGMENT"]
-    lines += chain("s", "m", "vdiv", segment, UNIT_LENGTH_UM)
+    lines += leg("s", "m", "vdiv", segment)
     lines += [
         "* 1u/0.13u: 5.6 kohm on at 0.85 V, ss, 0 C; small gate area, as its gate leakage lands on the tap",
         "xhys m ok vdiv vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
         "",
         "* BOTTOM LEG",
-        f"xrf vdiv b0 vss rhigh w=0.5u l={fine_length:g}u b=0",
+        "* the fine unit that trims k sits in this leg",
     ]
-    lines += chain("b", "b0", "vss", bottom, UNIT_LENGTH_UM)
+    lines += leg("b", "vdiv", "vss", bottom, fine_length)
     lines += ["", ".ends ramis_div", ""]
     return "\n".join(lines)
 
