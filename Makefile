@@ -26,11 +26,11 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
-# the reference's fingers, grouped as its schematic instances for the whole-circuit runs
+# the reference's fingers, one device a class of its schematic instances, for the whole-circuit runs
 build/extracted/ramis_ref.spice: build/gds/ramis_ref.gds cells/ramis_ref.spice tools/group_fingers.py
 	signoff extract signoff/ramis_ref.toml ramis_ref --to build/magic
 	mkdir -p build/extracted
-	python3 tools/group_fingers.py build/magic/ramis_ref.spice cells/ramis_ref.spice ramis_ref > $@.part
+	python3 tools/group_fingers.py --merge build/magic/ramis_ref.spice cells/ramis_ref.spice ramis_ref > $@.part
 	mv $@.part $@
 
 rules: $(GDS)

@@ -11,13 +11,15 @@ RAMIS function: power-up, brown-out dip, deep dip, power-down cycle
 .include benches/thresholds.inc
 vpd pd_drive 0 0
 
-.param t_up=1m t_ready=1m
-.param t_dip={t_up + t_ready + 0.5m} t_dip_hold=200u
-.param t_deep={t_dip + 0.5m} t_deep_hold=50u t_recover=100u
+* Reset is judged high from t_ready after each power-up. At ss_cold and 0 C it releases 0.25 ms after
+* the top of the 1 ms ramp and 0.3 ms after the deep dip.
+.param t_up=1m t_ready=0.4m
+.param t_dip={t_up + t_ready + 0.2m} t_dip_hold=200u
+.param t_deep={t_dip + 0.4m} t_deep_hold=50u t_recover=100u
 .param t_deep_up={t_deep + 10u + t_deep_hold}
-.param t_sleep={t_deep_up + t_recover + t_ready + 0.15m} t_sleep_hold=1.1m
+.param t_sleep={t_deep_up + t_recover + t_ready + 0.15m} t_sleep_hold=0.5m
 .param t_wake={t_sleep + t_sleep_hold}
-.param t_stop={t_wake + 0.2m}
+.param t_stop={t_wake + 0.1m}
 vfunc supply_func 0 pwl(0 0 {t_up} {vdd} {t_dip} {vdd} {t_dip + 10u} 0.9 {t_dip + 10u + t_dip_hold} 0.9
 + {t_dip + 20u + t_dip_hold} {vdd} {t_deep} {vdd} {t_deep + 10u} 0.3 {t_deep_up} 0.3
 + {t_deep_up + t_recover} {vdd})

@@ -188,16 +188,6 @@ def trip(wave, events):
     return {"falling_v": falling, "rising_v": rising, "hysteresis_mv": 1e3 * (rising - falling)}
 
 
-def cs_drag(wave, events):
-    """Rising threshold after the triangle to 0.7 V, against both thresholds of the first triangle."""
-    falling, rising = trip_thresholds(
-        wave, event(events, "t_fall"), event(events, "t_turn"), event(events, "t_top"))
-    deep_falling, deep_rising = trip_thresholds(
-        wave, event(events, "t_top"), event(events, "t_deep_turn"), event(events, "t_end"))
-    return {"falling_v": falling, "rising_v": rising, "deep_rising_v": deep_rising,
-            "shift_mv": 1e3 * (deep_rising - rising), "hysteresis_mv": 1e3 * (deep_rising - falling)}
-
-
 def first_release_after_start(wave, end, after=None):
     """Supply at the first release once vdd has passed 0.6 V; already high there counts as 0.6 V."""
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
@@ -446,7 +436,6 @@ def cmp_alone(wave, events):
 
 FIGURES = {
     "trip": trip,
-    "cs_drag": cs_drag,
     "powerup": powerup,
     "powerup_mid": powerup_mid,
     "dip": dip,

@@ -6,9 +6,11 @@ RAMIS power-up that stops between the falling and rising thresholds
 * STIMULUS
 * The first run measures both thresholds on a 0.2 V/ms triangle. The second powers up in 100 us to
 * the midpoint and rests there for 2 ms, where reset must stay asserted.
-.param v_top={vdd} t_rest=2m
+.param v_top={vdd} t_rest=2m v_mid=1.0
 .include benches/thresholds.inc
 .csparam t_rest={t_ramp + t_rest}
+vmid supply_mid 0 pwl(0 0 {t_ramp} {v_mid} {t_ramp + t_rest} {v_mid})
+rmid supply_mid vdd 1e12
 vpd pd_drive 0 0
 
 .control
@@ -22,14 +24,17 @@ echo "rising_v = $&rising_v" >> events.txt
 echo "v_mid = $&middle" >> events.txt
 echo "t_end = $&t_rest" >> events.txt
 
-* second run, with the triangle moved out of the window
-alterparam v_top = $&middle
-alterparam t_fall = 1
+* second run from the plateau source
+* The level is a parameter, so it takes reset, and reset undoes any alter made before it.
+alterparam v_mid = $&middle
 reset
+alter rsupply r=1e12
+alter rmid r=10
+save v(vdd) v(rst_n) v(xramis.cmp) v(xramis.xout.okraw) v(xramis.xout.rdone) v(xramis.sleep)
 tran 2u $&t_rest 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(rst_n)
+wrdata wave.txt v(vdd) v(rst_n) v(xramis.cmp) v(xramis.xout.okraw) v(xramis.xout.rdone) v(xramis.sleep)
 .endc
 
 .end

@@ -79,3 +79,34 @@ def test_output_does_not_depend_on_hash_seed():
         assert result.returncode == 0
         outputs.add(result.stdout)
     assert len(outputs) == 1
+
+
+def test_merge_writes_one_device_a_class():
+    grouped = devices(group_fingers.group(MAGIC, SCHEMATIC, "pair", merge=True))
+    nmos = [params for (nodes, params) in grouped.values() if nodes == ["out", "g", "vss", "vss"]]
+    assert len(nmos) == 1
+    params = nmos[0]
+    # both instances of 1u in two fingers, with every finger's junctions
+    assert params["ng"] == "4" and float(params["w"]) == pytest.approx(2e-6) and params["l"] == "0.5u"
+    assert float(params["ad"]) == pytest.approx(40e-15)
+    assert float(params["as"]) == pytest.approx(90e-15)
+    assert float(params["ps"]) == pytest.approx(9e-6)
+    pmos = [params for (nodes, params) in grouped.values() if nodes == ["g", "g", "vdd", "vdd"]]
+    assert len(pmos) == 1 and pmos[0]["ng"] == "1" and float(pmos[0]["w"]) == pytest.approx(2e-6)
+
+
+def test_merge_from_the_command_line():
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "group_fingers.py"), "--merge", MAGIC,
+                             SCHEMATIC, "pair"], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert sum(1 for line in result.stdout.splitlines() if "sg13_lv_nmos" in line) == 1
+
+
+def test_merge_keeps_short_instances(tmp_path):
+    short = {name: tmp_path / name for name in ("magic.spice", "schematic.spice")}
+    short["magic.spice"].write_text(open(MAGIC).read().replace("l=0.5u", "l=0.13u"))
+    short["schematic.spice"].write_text(open(SCHEMATIC).read().replace("l=0.5u", "l=0.13u"))
+    grouped = devices(group_fingers.group(str(short["magic.spice"]), str(short["schematic.spice"]), "pair", merge=True))
+    nmos = [params for (nodes, params) in grouped.values() if nodes == ["out", "g", "vss", "vss"]]
+    assert [params["ng"] for params in nmos] == ["2", "2"]
+    assert float(nmos[0]["w"]) == pytest.approx(1e-6)

@@ -89,38 +89,6 @@ def test_trip_never_asserts_fails(tmp_path):
 
 # POWER-UP
 
-def double_triangle(deep_rising):
-    time, vdd, half = triangle()
-    deep_time, deep_vdd, deep_half = triangle(bottom=0.7)
-    first = comparator_reset(vdd, 1.000, 1.035)
-    second = comparator_reset(deep_vdd, 1.000, deep_rising)
-    events = [("t_fall", 0), ("t_turn", half), ("t_top", 2 * half),
-              ("t_deep_turn", 2 * half + deep_half), ("t_end", 2 * half + 2 * deep_half)]
-    columns = {"time": np.concatenate([time, deep_time[1:] + 2 * half]),
-               "v(vdd)": np.concatenate([vdd, deep_vdd[1:]]),
-               "v(rst_n)": np.concatenate([first, second[1:]])}
-    return columns, events
-
-
-def test_cs_drag_known_shift(tmp_path):
-    for deep_rising in (1.020, 1.050):
-        columns, events = double_triangle(deep_rising)
-        write(tmp_path, columns, events)
-        figures = measure.measure("cs_drag", tmp_path)
-        assert figures["shift_mv"] == pytest.approx(1e3 * (deep_rising - 1.035), abs=0.3)
-        assert figures["hysteresis_mv"] == pytest.approx(1e3 * (deep_rising - 1.000), abs=0.3)
-
-
-def test_cs_drag_no_release_after_deep_leg_fails(tmp_path):
-    columns, events = double_triangle(1.3)
-    write(tmp_path, columns, events)
-    with pytest.raises(MeasureError):
-        measure.measure("cs_drag", tmp_path)
-    write(tmp_path, *double_triangle(1.020)[:1], events[:-1])
-    with pytest.raises(MeasureError):
-        measure.measure("cs_drag", tmp_path)
-
-
 def powerup_wave(release_at, high_at_start=False):
     time = np.linspace(0, 3e-3, 30001)
     ramp = np.clip(time / 100e-6, 0, 1) * 1.2

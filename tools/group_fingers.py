@@ -4,13 +4,20 @@
 Magic writes every finger of a drawn MOS as a device of its own. Parallel fingers of the same
 class (model, gate, bulk, the source and drain pair, length and finger width) are written back
 as the schematic's instances of that class, with their widths and finger counts, and each
-instance takes its share of the fingers' junction areas and perimeters. Shorted dummies are
-dropped. Every capacitor and every other device is kept as Magic wrote it.
+instance takes its share of the fingers' junction areas and perimeters. With --merge, the
+instances of a class at least MERGE_LENGTH long become one device with all of its fingers, which
+the whole-circuit runs simulate far faster. Shorted dummies are dropped. Every capacitor and every other device is kept
+as Magic wrote it.
 """
 import sys
 from collections import defaultdict
 
 JUNCTION = ("as", "ad", "ps", "pd")
+
+# The kit draws one L and W error (2 and 4 nm) for each instance, against a Vth error that scales with
+# area. One draw for a whole class is as good as one for each instance only on long devices, so
+# shorter classes keep their instances.
+MERGE_LENGTH_NM = 500
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -80,7 +87,7 @@ def is_mos(nodes, model):
     return len(nodes) == 4 and model.startswith("sg13_") and "mos" in model
 
 
-def group(extracted, schematic, cell):
+def group(extracted, schematic, cell, merge=False):
     magic = read_subckt(extracted, cell)
     drawn = defaultdict(list)
     kept = []
@@ -114,6 +121,17 @@ def group(extracted, schematic, cell):
     if differences:
         raise NetlistError("; ".join(differences))
 
+    if merge:
+        merged = {}
+        for key, nodes, params, count in instances:
+            if key[4] < MERGE_LENGTH_NM:
+                merged[(key, len(merged))] = [key, nodes, params, count]
+            elif key in merged:
+                merged[key][3] += count
+            else:
+                merged[key] = [key, nodes, params, count]
+        instances = list(merged.values())
+
     devices = []
     for key, nodes, params, count in instances:
         fingers = drawn[key]
@@ -129,22 +147,26 @@ def group(extracted, schematic, cell):
             area[drain] = [value / 2 for value in area[drain]]
         extra = " ".join(f"{name}={value}" for name, value in fingers[0][1].items()
                          if name not in JUNCTION + ("w", "l", "ng"))
+        width = f"{number(params['w']) / int(number(params.get('ng', '1'))) * count:.6g}" if merge else params["w"]
         devices.append(
-            f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={params['w']} l={params['l']} "
+            f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={width} l={params['l']} "
             f"ng={count} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
             f"as={share * area[source][0]:.6g} ps={share * area[source][1]:.6g} {extra}".rstrip())
 
     ports = next(line for line in open(extracted) if line.split()[:2] == [".subckt", cell])
-    return "\n".join([f"* {cell}, extracted by Magic, fingers grouped as the schematic's instances by "
+    grouping = "one device a class" if merge else "the schematic's instances"
+    return "\n".join([f"* {cell}, extracted by Magic, fingers grouped as {grouping} by "
                       f"tools/group_fingers.py", ports.rstrip()] + devices + kept + [f".ends {cell}"]) + "\n"
 
 
 def main(argv):
+    merge = "--merge" in argv
+    argv = [word for word in argv if word != "--merge"]
     if len(argv) != 4:
-        print("usage: group_fingers.py EXTRACTED SCHEMATIC CELL", file=sys.stderr)
+        print("usage: group_fingers.py [--merge] EXTRACTED SCHEMATIC CELL", file=sys.stderr)
         return 2
     try:
-        sys.stdout.write(group(*argv[1:]))
+        sys.stdout.write(group(*argv[1:], merge=merge))
     except (NetlistError, KeyError) as error:
         print(f"group_fingers: {error}", file=sys.stderr)
         return 1
