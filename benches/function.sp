@@ -5,14 +5,14 @@ RAMIS function: power-up, brown-out dip, deep dip, power-down cycle
 
 * STIMULUS
 * The first run measures the thresholds on a 0.2 V/ms triangle. In the second, reset must be low from
-* 0.6 V until the supply reaches that rising threshold, and high once the ready timer has had 1 ms
+* 0.6 V until the supply reaches that rising threshold, and high from 0.4 ms after the supply is back
 * at vdd. Windows below 0.6 V are not judged.
 .param v_top={vdd}
 .include benches/thresholds.inc
 vpd pd_drive 0 0
 
-* Reset is judged high from t_ready after each power-up. At ss_cold and 0 C it releases 0.25 ms after
-* the top of the 1 ms ramp and 0.3 ms after the deep dip.
+* At ss_cold and 0 C reset releases at the top of the 1 ms ramp and 0.17 ms after the deep dip has
+* recovered, well within t_ready.
 .param t_up=1m t_ready=0.4m
 .param t_dip={t_up + t_ready + 0.2m} t_dip_hold=200u
 .param t_deep={t_dip + 0.4m} t_deep_hold=50u t_recover=100u
