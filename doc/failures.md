@@ -158,3 +158,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: a pull-down fed from the bias (1.5 nA) plus a zero-VGS leak, with two 0.15u/10u PMOS in series as xkp. kill reached only 0.16 V for a 0.45 V dip at ss and 0 C, and the long gates pulled mem down by their coupling to the well. A single 0.15u/10u xkp with the same sink emptied the capacitors at ss and 0 C, but kill reached only 0.08 V at tt and 70 C, because a sink as large as C dV/dt is the failing condition. A thick-oxide xkn with mem still at 20 fF reached 0.20 V at tt and 70 C.
 - Fix: xkn is a thick-oxide sg13_hv_nmos 0.3u/10u, which lets go of mem below 0.5 to 0.65 V, and mem is 60 fF. On the block alone kill peaks at 0.88 to 0.90 V at ss and 0 C and 0.59 to 0.62 V at tt and 70 C for dips to 0.45, 0.3 and 0.15 V, and at 22 mV at most on the 1 us step of the detect bench. In the whole circuit (signoff sim) kill reaches 0.88 V at ss_cold and 0.59 to 0.72 V at 70 C in every dip of deep_dip_450 and deep_dip_300, rcap and wcap are emptied, and the rows are met at 42.1 mV (ss_cold) and 3.6 to 4.6 mV (70 C). function has no error at tt and ss_cold, powerup_100us is met with 73.5 mV at ss_cold, wakeup_time is 14.4 us at ss_cold, and idd is 238.6 nA active and 49.4 nA in power-down at tt.
 - State: fixed. In the CI run of commit 6b1a893, deep_dip_150 also shows kill at 0.90 V (ss_cold) and 0.62 V (tt, 70 C), with rcap and wcap emptied. The release margins after the 1 ms recoveries at 70 C are small (4.9 to 7.4 mV in that run), and while vdd is near 0.3 to 0.4 V on a power-up kill floats to 100 to 240 mV, which only presses a reset that is already asserted.
+
+## Sign-off over CI's budget
+
+- Seen in: the CI run of commit 352c7ca, 69 minutes on 8 cores. The 88 runs of `signoff/ramis.toml` summed to about 480 CPU minutes, so a 2-core machine would have needed about 4 hours against CI's limit of 2.
+- Cause: every whole-circuit run took internal steps of 0.5 us at most at `reltol=1e-6`, through about 2000 steps a simulated millisecond, and most decks simulated milliseconds that decide nothing (1.5 ms at full supply before each triangle, 0.3 V each way of slow ramp). Each of the reference's 176 instances was a PSP103 device, and each of the divider's 136 rhigh units a resistor with four internal nodes.
+- Tolerance, trip at tt and 27 C, the old deck, one run each with six runs side by side: `reltol=1e-6` took 190 s, `1e-5` 100 s and `1e-4` 62 s, with falling_v 0.996806, 0.996806 and 0.996818 V and hysteresis 42.463, 42.462 and 42.445 mV. At `1e-4` trip at ss_cold and 0 C stopped with "timestep too small" at 0.202 ms, as the ready timer ends and its long inverter pulls rdn down. Tighter `vntol` and `abstol`, or `itl4=100`, stopped at the same instant. 5 fF on rdn, rdone, sx or okn let that instant pass and 20 fF on sleep or 5 fF on okraw did not, so the stop follows the step sequence, and none was kept. `1e-5` with `trtol=30` stopped trip at tt at 5.9 ms. At `1e-5` a step cap of 1 or 2 us was slower than 0.5 us (neither run had finished after four minutes, against 84 s). Fix: `reltol=1e-5` with the 0.5 us cap.
+- Divider: each leg is now written as rhigh pieces of up to eight units, 19 devices in place of 136, each as long as its units with their contacts (tools/write_divider.py). On the divider alone at tt (scratch DC and .noise runs) the tap voltage is the same to 0.1 uV, its mismatch spread over 200 samples is 0.885 mV against 0.878 mV with the units, and its noise from 1 Hz to 1 MHz is 102.3 uV against 102.9 uV. One device a leg had the same resistance and spread but 80.8 uV of noise, because each device lumps its capacitance at its ends, so the pieces stay. With one device a leg the trip at tt took about 10 % less time than with the units.
+- Reference: tools/group_fingers.py --merge writes each class of parallel fingers that is at least 0.5 um long as one device with all of its fingers and junctions (M2, M3, M4 and M5), 24 devices in place of 176. M1, at 0.13 um, keeps its 16 instances, because the kit draws one 2 nm length error for each instance. With M1 merged as well, σ(vref) over 40 samples was 2.49 mV with the mean 1.3 mV higher. With M1 kept, the reference alone gives σ(vref) 2.30 mV and mean 198.84 mV over 40 samples, against 2.27 and 2.30 mV and means of 198.89 and 198.24 mV for the schematic's instances over two sets of 40, and its output noise to 1 MHz is 80.1 uV against 79.9 uV. The trip at tt took 36 s against 71 s, and moved by at most 0.04 mV in falling_v and 0.08 mV in hysteresis.
+- Decks: the threshold triangles (benches/triangle.inc) start their falling leg at 0.5 ms, because at ss_cold and 0 C the ready timer releases reset 0.22 ms into the run, and run at the deck's rate only from 1.08 V down to 0.92 V and from 0.94 V up to 1.13 V, at 1 V/ms elsewhere. The power-up decks hold 0.4 ms (100 us ramp) and 0.2 ms (10 ms ramp) at vdd and end their slow window at 1.13 V, detect steps at 0.5 ms, the function deck judges reset high 0.4 ms after each recovery, and cs_drag runs one triangle to 0.7 V at 0.1 V/ms in place of two.
