@@ -26,7 +26,7 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
 
-# the reference's fingers, one device a class of its schematic instances, for the whole-circuit runs
+# the reference's fingers, its long repeated instances once with a multiplier, for the whole-circuit runs
 build/extracted/ramis_ref.spice: build/gds/ramis_ref.gds cells/ramis_ref.spice tools/group_fingers.py
 	signoff extract signoff/ramis_ref.toml ramis_ref --to build/magic
 	mkdir -p build/extracted

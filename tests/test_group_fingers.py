@@ -81,18 +81,18 @@ def test_output_does_not_depend_on_hash_seed():
     assert len(outputs) == 1
 
 
-def test_merge_writes_one_device_a_class():
+def test_merge_writes_equal_instances_once_with_a_multiplier():
     grouped = devices(group_fingers.group(MAGIC, SCHEMATIC, "pair", merge=True))
     nmos = [params for (nodes, params) in grouped.values() if nodes == ["out", "g", "vss", "vss"]]
     assert len(nmos) == 1
     params = nmos[0]
-    # both instances of 1u in two fingers, with every finger's junctions
-    assert params["ng"] == "4" and float(params["w"]) == pytest.approx(2e-6) and params["l"] == "0.5u"
-    assert float(params["ad"]) == pytest.approx(40e-15)
-    assert float(params["as"]) == pytest.approx(90e-15)
-    assert float(params["ps"]) == pytest.approx(9e-6)
+    # two instances of 1u in two fingers, each with half of the fingers' junctions
+    assert params["m"] == "2" and params["ng"] == "2" and params["w"] == "1u" and params["l"] == "0.5u"
+    assert float(params["ad"]) == pytest.approx(20e-15)
+    assert float(params["as"]) == pytest.approx(45e-15)
+    assert float(params["ps"]) == pytest.approx(4.5e-6)
     pmos = [params for (nodes, params) in grouped.values() if nodes == ["g", "g", "vdd", "vdd"]]
-    assert len(pmos) == 1 and pmos[0]["ng"] == "1" and float(pmos[0]["w"]) == pytest.approx(2e-6)
+    assert len(pmos) == 1 and "m" not in pmos[0]
 
 
 def test_merge_from_the_command_line():
@@ -109,4 +109,4 @@ def test_merge_keeps_short_instances(tmp_path):
     grouped = devices(group_fingers.group(str(short["magic.spice"]), str(short["schematic.spice"]), "pair", merge=True))
     nmos = [params for (nodes, params) in grouped.values() if nodes == ["out", "g", "vss", "vss"]]
     assert [params["ng"] for params in nmos] == ["2", "2"]
-    assert float(nmos[0]["w"]) == pytest.approx(1e-6)
+    assert all("m" not in params for params in nmos)

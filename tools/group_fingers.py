@@ -4,9 +4,9 @@
 Magic writes every finger of a drawn MOS as a device of its own. Parallel fingers of the same
 class (model, gate, bulk, the source and drain pair, length and finger width) are written back
 as the schematic's instances of that class, with their widths and finger counts, and each
-instance takes its share of the fingers' junction areas and perimeters. With --merge, the
-instances of a class at least MERGE_LENGTH long become one device with all of its fingers, which
-the whole-circuit runs simulate far faster. Shorted dummies are dropped. Every capacitor and every other device is kept
+instance takes its share of the fingers' junction areas and perimeters. With --merge, equal
+instances of a class at least MERGE_LENGTH_NM long become one instance with the kit's multiplier
+m, which the whole-circuit runs simulate far faster. Shorted dummies are dropped. Every capacitor and every other device is kept
 as Magic wrote it.
 """
 import sys
@@ -14,9 +14,10 @@ from collections import defaultdict
 
 JUNCTION = ("as", "ad", "ps", "pd")
 
-# The kit draws one L and W error (2 and 4 nm) for each instance, against a Vth error that scales with
-# area. One draw for a whole class is as good as one for each instance only on long devices, so
-# shorter classes keep their instances.
+# The kit scales its Vth and mobility mismatch with m W L, but draws one L and W error (2 and 4 nm)
+# for each instance. One such draw for m copies is as good as one for each only on long devices, so
+# shorter classes keep their instances. The multiplier keeps each copy's fingers, because PSP103
+# gives a device of many fingers less gate-drain capacitance than as many separate ones.
 MERGE_LENGTH_NM = 500
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -125,15 +126,17 @@ def group(extracted, schematic, cell, merge=False):
         merged = {}
         for key, nodes, params, count in instances:
             if key[4] < MERGE_LENGTH_NM:
-                merged[(key, len(merged))] = [key, nodes, params, count]
-            elif key in merged:
-                merged[key][3] += count
+                merged[(key, len(merged))] = [key, nodes, params, count, 1]
+            elif (key, count) in merged:
+                merged[(key, count)][4] += 1
             else:
-                merged[key] = [key, nodes, params, count]
+                merged[(key, count)] = [key, nodes, params, count, 1]
         instances = list(merged.values())
+    else:
+        instances = [instance + (1,) for instance in instances]
 
     devices = []
-    for key, nodes, params, count in instances:
+    for key, nodes, params, count, copies in instances:
         fingers = drawn[key]
         total = sum(fingers for *_, fingers in wanted[key])
         drain, gate, source, bulk = nodes
@@ -147,10 +150,10 @@ def group(extracted, schematic, cell, merge=False):
             area[drain] = [value / 2 for value in area[drain]]
         extra = " ".join(f"{name}={value}" for name, value in fingers[0][1].items()
                          if name not in JUNCTION + ("w", "l", "ng"))
-        width = f"{number(params['w']) / int(number(params.get('ng', '1'))) * count:.6g}" if merge else params["w"]
+        multiplier = f" m={copies}" if copies > 1 else ""
         devices.append(
-            f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={width} l={params['l']} "
-            f"ng={count} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
+            f"X{len(devices)} {drain} {gate} {source} {bulk} {key[0]} w={params['w']} l={params['l']} "
+            f"ng={count}{multiplier} ad={share * area[drain][0]:.6g} pd={share * area[drain][1]:.6g} "
             f"as={share * area[source][0]:.6g} ps={share * area[source][1]:.6g} {extra}".rstrip())
 
     ports = next(line for line in open(extracted) if line.split()[:2] == [".subckt", cell])

@@ -104,7 +104,7 @@ The reference is described in `doc/reference.md`, with the device sweep that cho
 
 Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Both cells are DRC clean in the kit's KLayout deck and match their schematics in signoff's LVS. `signoff/ramis_ref.toml` and `signoff/ramis_cmp.toml` sign each off alone, on its extracted netlist, with line_sensitivity_extracted (ref_line) and comparator_stability_extracted (benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on both GDS files (`make rules`).
 
-In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 1678 fingers as a device of its own, which would make every whole-circuit run many times slower. `tools/group_fingers.py --merge` therefore writes each class of parallel fingers at least 0.5 um long (M2, M3, M4 and M5) as one device with all of its fingers, and the 16 instances of M1 as the schematic has them, 24 devices in all with their shares of the junction areas and all of Magic's capacitance. It fails if the fingers of any device class do not add up to the schematic's. M1 keeps its instances because the kit draws one length error for each instance, which is as good as one for the class only on long devices. The reference's own configuration judges Magic's netlist as written.
+In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 1678 fingers as a device of its own, which would make every whole-circuit run many times slower. `tools/group_fingers.py --merge` therefore writes them back as the schematic's instances, and each group of equal instances at least 0.5 um long (M2, M3, M4 and M5) as one instance with the kit's multiplier m, 24 devices in all with their shares of the junction areas and all of Magic's capacitance. It fails if the fingers of any device class do not add up to the schematic's. The kit scales its threshold mismatch with m, but draws one length error for each instance, which is as good as one for each copy only on long devices, so M1 keeps its 16 instances. The reference's own configuration judges Magic's netlist as written.
 
 ![Reference layout](doc/ramis_ref_layout.png)
 
