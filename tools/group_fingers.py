@@ -17,7 +17,7 @@ JUNCTION = ("as", "ad", "ps", "pd")
 # The kit scales its Vth and mobility mismatch with m W L, but draws one L and W error (2 and 4 nm)
 # for each instance. One such draw for m copies is as good as one for each only on long devices, so
 # shorter classes keep their instances. The multiplier keeps each copy's fingers, because PSP103
-# gives a device of many fingers less gate-drain capacitance than as many separate ones.
+# gives a device of many fingers less gate-drain capacitance than as many separate instances.
 MERGE_LENGTH_NM = 500
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
