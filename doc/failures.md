@@ -168,4 +168,4 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Reference: tools/group_fingers.py --merge writes each group of equal instances at least 0.5 um long (M2, M3, M4 and M5) as one instance with the kit's multiplier m, 24 devices in place of 176, with each copy's share of Magic's junctions. M1, at 0.13 um, keeps its 16 instances, because the kit draws one 2 nm length error for each instance and scales only the threshold and mobility terms with m W L. The reference alone at tt (scratch runs of the extracted cell) gives vref within 0.1 uV of the schematic's instances, the same output noise to 1 MHz (79.93 uV), and σ(vref) 2.30 mV with mean 198.84 mV over 40 samples, against 2.27 and 2.30 mV and means of 198.89 and 198.24 mV for the instances over two sets of 40. ref_start at ss_cold settles in 136.41 us against 136.46 us, in 23 s against 60 s.
 - Tried first: each class as one device with all of its fingers (M4 as w=600u, ng=60). The trip at tt took 38 s against 71 s and moved by 0.04 mV, but ref_start at ss_cold settled in 123.8 us against 136.5 us. PSP103 gives a device of many fingers less gate-drain capacitance than as many separate devices (7.3 fF for two 10 um fingers against 9.3 fF for two devices, ss at 0 C). The layout draws M4 and M5 as two PCells of 30 fingers each, so that case may well be nearer the silicon, but it is a change of the device model rather than of the simulation, and the multiplier keeps the schematic's instances and the slower start-up. With M1 merged as well, σ(vref) was 2.49 mV with the mean 1.3 mV higher.
 - Decks: the threshold triangles (benches/triangle.inc) start their falling leg at 0.5 ms, because at ss_cold and 0 C the ready timer releases reset 0.22 ms into the run, and run at the deck's rate only from 1.08 V down to 0.92 V and from 0.94 V up to 1.13 V, at 1 V/ms elsewhere. The power-up decks hold 0.4 ms (100 us ramp) and 0.2 ms (10 ms ramp) at vdd and end their slow window at 1.13 V, detect steps at 0.5 ms, the function deck judges reset high 0.4 ms after each recovery, and cs_drag runs one triangle to 0.7 V at 0.1 V/ms in place of two.
-- Results with all of the above (signoff sim, extracted core, each bench at tt, ss_cold and ff_hot): every run finished. The worst figures against the CI run of commit 6b1a893, whose decks and circuit were the same but for the mismatch draws: falling_threshold 0.98802 to 1.0002 V (0.988 to 1.000), hysteresis 40.108 to 46.114 mV (40.1 to 46.1), powerup_100us +51.56 mV (+51.9), powerup_10ms +0.882 mV (+0.89), fast_detection 1.98 us (2.25), wakeup_time 17.23 us (17.4), idd 238.2 and 52.68 nA (238 and 52.7), hysteresis_after_deep_triangle 40.69 mV (40.8), and no error, release or wrong release in function, plateau, dip, powerup_mid and wakeup. Each moved by less than a tenth of its margin. The merged reference devices draw their own mismatch numbers, so the 30 samples at tt are new draws: falling_v 0.9732 to 1.0109 V with σ 8.77 mV, and hysteresis 40.24 to 43.76 mV.
+- Results with all of the above (signoff sim, extracted core with the multiplier, each bench at tt, ss_cold and ff_hot): every run finished. The worst figures against the CI run of commit 6b1a893, whose decks and circuit were the same but for the mismatch draws: falling_threshold 0.98796 to 1.0002 V (0.988 to 1.000), hysteresis 40.14 to 46.12 mV (40.1 to 46.1), powerup_100us +51.69 mV (+51.9), powerup_10ms +0.883 mV (+0.89), fast_detection 2.13 us (2.25), wakeup_time 17.23 us (17.4), reference_startup 136.41 us (136.5), line_sensitivity 1184 to 3296 ppm/V (1194 to 3297), idd 238.2 and 52.68 nA (238 and 52.7), hysteresis_after_deep_triangle 40.80 mV (40.8), and no error, release or wrong release in function, plateau, dip, powerup_mid and wakeup. Each moved by less than a tenth of its margin. The 30 samples at tt give falling_v 0.9732 to 1.0109 V with σ 8.77 mV and hysteresis 40.26 to 43.78 mV, against 0.966 V at the lowest in the CI run of commit 352c7ca; the multiplier draws one set of numbers for each group of copies, so these are new draws of the same spread.
