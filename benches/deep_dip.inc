@@ -1,25 +1,45 @@
 * DEEP DIPS TO V_DIP
 * The first run measures the rising threshold on a 0.2 V/ms triangle. The second powers up in 100 us
-* and dips to v_dip four times with 10 us edges: held 50 or 500 us, and back to vdd in 100 us or 1 ms.
-* Reset must not release below the rising threshold after any of them. The deck sets v_dip.
-* Dips are 2 ms apart, so each starts from the state of a power-up 2 ms earlier. At ss_cold the hold
-* and both timers are flat within 1 ms of the supply coming back, but mem charges through a diode and
-* still rises by about 15 mV each time the wait doubles. At tt all of them are flat within 0.2 ms.
+* and dips to v_dip four times with 10 us edges, held 50 or 500 us. Each dip comes back in 100 us or
+* 1 ms to 20 mV below that threshold and rests there for 0.5 ms, where reset must stay asserted, then
+* climbs at the triangle's slope to 10 mV above it and goes on to vdd in 25 us. The deck sets v_dip.
+* The rest covers the slowest restart about twice. At ss_cold after a 100 us recovery the ready timer
+* ends 0.21 ms into the rest, and with the rest 20 mV above the threshold reset released at 0.24 ms.
+* Dips are 0.2 ms apart at vdd, and the first comes 0.28 ms after the power-up release at ss_cold.
+* There rcap and vref are within 1 mV of their final levels once vdd is reached, and hsense within
+* 1 mV after 0.12 ms. mem charges through a diode and does not settle. It starts each dip near
+* 1.03 V, against 1.08 V after 2 ms at vdd, which only weakens kill. At tt and 70 C all of them are
+* flat once vdd is reached.
 .param v_top={vdd}
 .include benches/thresholds.inc
-.param t_edge=10u t_short=50u t_long=500u t_fast=100u t_slow=1m t_settle=2m
-.param t1={t_ramp + t_settle}
-.param t2={t1 + t_edge + t_short + t_fast + t_settle}
-.param t3={t2 + t_edge + t_short + t_slow + t_settle}
-.param t4={t3 + t_edge + t_long + t_fast + t_settle}
-.param t_dips_end={t4 + t_edge + t_long + t_slow + t_settle}
+.param v_plateau=1.0 v_above=0.03 t_edge=10u t_short=50u t_long=500u t_fast=100u t_slow=1m
+.param t_first=0.4m t_rest=0.5m t_top=25u t_settle=0.2m
+.param t_rise={v_above/rate}
+.param t1={t_ramp + t_first}
+.param p1={t1 + t_edge + t_short + t_fast}
+.param q1={p1 + t_rest}
+.param t2={q1 + t_rise + t_top + t_settle}
+.param p2={t2 + t_edge + t_short + t_slow}
+.param q2={p2 + t_rest}
+.param t3={q2 + t_rise + t_top + t_settle}
+.param p3={t3 + t_edge + t_long + t_fast}
+.param q3={p3 + t_rest}
+.param t4={q3 + t_rise + t_top + t_settle}
+.param p4={t4 + t_edge + t_long + t_slow}
+.param q4={p4 + t_rest}
+.param t_dips_end={q4 + t_rise + t_top + t_settle}
 .csparam t1={t1} t2={t2} t3={t3} t4={t4} t_dips_end={t_dips_end}
+.csparam p1={p1} p2={p2} p3={p3} p4={p4} q1={q1} q2={q2} q3={q3} q4={q4}
 .csparam v_dip={v_dip} t_short={t_short} t_long={t_long} t_fast={t_fast} t_slow={t_slow}
 vdip supply_dip 0 pwl(0 0 {t_ramp} {vdd}
-+ {t1} {vdd} {t1 + t_edge} {v_dip} {t1 + t_edge + t_short} {v_dip} {t1 + t_edge + t_short + t_fast} {vdd}
-+ {t2} {vdd} {t2 + t_edge} {v_dip} {t2 + t_edge + t_short} {v_dip} {t2 + t_edge + t_short + t_slow} {vdd}
-+ {t3} {vdd} {t3 + t_edge} {v_dip} {t3 + t_edge + t_long} {v_dip} {t3 + t_edge + t_long + t_fast} {vdd}
-+ {t4} {vdd} {t4 + t_edge} {v_dip} {t4 + t_edge + t_long} {v_dip} {t4 + t_edge + t_long + t_slow} {vdd})
++ {t1} {vdd} {t1 + t_edge} {v_dip} {t1 + t_edge + t_short} {v_dip} {p1} {v_plateau} {q1} {v_plateau}
++ {q1 + t_rise} {v_plateau + v_above} {q1 + t_rise + t_top} {vdd}
++ {t2} {vdd} {t2 + t_edge} {v_dip} {t2 + t_edge + t_short} {v_dip} {p2} {v_plateau} {q2} {v_plateau}
++ {q2 + t_rise} {v_plateau + v_above} {q2 + t_rise + t_top} {vdd}
++ {t3} {vdd} {t3 + t_edge} {v_dip} {t3 + t_edge + t_long} {v_dip} {p3} {v_plateau} {q3} {v_plateau}
++ {q3 + t_rise} {v_plateau + v_above} {q3 + t_rise + t_top} {vdd}
++ {t4} {vdd} {t4 + t_edge} {v_dip} {t4 + t_edge + t_long} {v_dip} {p4} {v_plateau} {q4} {v_plateau}
++ {q4 + t_rise} {v_plateau + v_above} {q4 + t_rise + t_top} {vdd})
 rdip supply_dip vdd 1e12
 vpd pd_drive 0 0
 
@@ -27,6 +47,7 @@ vpd pd_drive 0 0
 save v(vdd) v(rst_n)
 tran 2u $&t_end 0 0.5u
 meas tran rising_v find v(vdd) when v(rst_n)=0.5 rise=1 from=$&t_turn
+let plateau = rising_v - 0.02
 set wr_singlescale
 set wr_vecnames
 wrdata triangle.txt v(vdd) v(rst_n)
@@ -34,19 +55,23 @@ echo "t_fall = $&t_fall" > events.txt
 echo "t_turn = $&t_turn" >> events.txt
 echo "t_end = $&t_end" >> events.txt
 echo "rising_v = $&rising_v" >> events.txt
-
-* dip windows: start, end, depth, hold, recovery
-echo "dip = $&t1 $&t2 $&v_dip $&t_short $&t_fast" >> events.txt
-echo "dip = $&t2 $&t3 $&v_dip $&t_short $&t_slow" >> events.txt
-echo "dip = $&t3 $&t4 $&v_dip $&t_long $&t_fast" >> events.txt
-echo "dip = $&t4 $&t_dips_end $&v_dip $&t_long $&t_slow" >> events.txt
+echo "plateau_v = $&plateau" >> events.txt
 
 * second run from the dip source
+* The plateau level is a parameter, so it takes reset, and reset undoes any alter made before it.
+alterparam v_plateau = $&plateau
+reset
 alter rsupply r=1e12
 alter rdip r=10
-save v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.kill) v(xramis.xout.mem) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.cmp)
-* The step is held to 0.5 us because with 1 us the 0.15 V deck at tt and 70 C stopped with
-* "timestep too small" in the npn13G2 of the divider, 0.14 ms into the last recovery.
-tran 0.5u $&t_dips_end 0 0.5u
-wrdata wave.txt v(vdd) v(rst_n) v(xramis.xout.hold) v(xramis.xout.kill) v(xramis.xout.mem) v(xramis.xout.rcap) v(xramis.xout.wcap) v(xramis.cmp)
+save v(vdd) v(rst_n) v(xramis.cmp) v(xramis.xout.okraw) v(xramis.xout.hold) v(xramis.xout.kill)
++ v(xramis.xout.mem) v(xramis.xout.rcap) v(xramis.xout.wcap)
+tran 1u $&t_dips_end 0 0.5u
+wrdata wave.txt v(vdd) v(rst_n) v(xramis.cmp) v(xramis.xout.okraw) v(xramis.xout.hold) v(xramis.xout.kill)
++ v(xramis.xout.mem) v(xramis.xout.rcap) v(xramis.xout.wcap)
+
+* dips: start, rest, end of rest, end, depth, hold, recovery
+echo "dip = $&t1 $&p1 $&q1 $&t2 $&v_dip $&t_short $&t_fast" >> events.txt
+echo "dip = $&t2 $&p2 $&q2 $&t3 $&v_dip $&t_short $&t_slow" >> events.txt
+echo "dip = $&t3 $&p3 $&q3 $&t4 $&v_dip $&t_long $&t_fast" >> events.txt
+echo "dip = $&t4 $&p4 $&q4 $&t_dips_end $&v_dip $&t_long $&t_slow" >> events.txt
 .endc

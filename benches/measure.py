@@ -227,25 +227,33 @@ def powerup_mid(wave, events):
     return {"releases": releases_between(time, rst_n, vdd, start, end), "v_mid": level}
 
 
+def rest_releases(wave, start, rest, rest_end, end, level):
+    """Releases from the supply's return above 0.6 V after a dip to the end of its rest at level.
+
+    Also the supply at the first release after the dip, which is on the climb when the rest has none.
+    """
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    if not time[0] <= start < rest < rest_end < end <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"dip {start:g} to {end:g} s is outside the waveform")
+    check_resting(time, vdd, rest, rest_end, level)
+    below = np.nonzero((time > start) & (time < rest) & (vdd < POWERUP_START_V))[0]
+    if not len(below):
+        raise MeasureError(f"the supply never dips below {POWERUP_START_V:g} V after {start:g} s")
+    after = time[below[-1]]
+    back = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=after)
+    releases = releases_between(time, rst_n, vdd, back, rest_end)
+    release = first_release_after_start(wave, end, after=after)
+    return releases, release
+
+
 def dip(wave, events, triangle):
     """Releases while the supply rests just below the rising threshold after a deep dip.
 
     The supply at the first release on the climb that follows, less that threshold, is printed too.
     """
     rising, level = level_below(triangle, events, "rising_v", "plateau_v")
-    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
-    start, plateau, plateau_end = event(events, "t_dip"), event(events, "t_plateau"), event(events, "t_plateau_end")
-    end = event(events, "t_dip_end")
-    if not time[0] <= start < plateau < plateau_end < end <= time[-1] * (1 + 1e-9):
-        raise MeasureError(f"dip {start:g} to {end:g} s is outside the waveform")
-    check_resting(time, vdd, plateau, plateau_end, level)
-    below = np.nonzero((time > start) & (time < plateau) & (vdd < POWERUP_START_V))[0]
-    if not len(below):
-        raise MeasureError("the supply never dips below 0.6 V")
-    after = time[below[-1]]
-    climb = first_crossing(time, vdd, POWERUP_START_V, rising=True, after=after)
-    releases = releases_between(time, rst_n, vdd, climb, plateau_end)
-    release = first_release_after_start(wave, end, after=after)
+    releases, release = rest_releases(wave, event(events, "t_dip"), event(events, "t_plateau"),
+                                      event(events, "t_plateau_end"), event(events, "t_dip_end"), level)
     return {"releases": releases, "release_v": release, "rising_v": rising, "margin_mv": 1e3 * (release - rising)}
 
 
@@ -273,42 +281,43 @@ def level_below(triangle, events, name, level_name):
 
 
 def dip_releases(wave, events, triangle):
-    """Each dip the deck lists as 'dip = start end depth hold recovery', with the supply at its first release."""
-    rising = triangle_threshold(triangle, events, "rising_v")
+    """Each dip the deck lists as 'dip = start rest rest_end end depth hold recovery'.
+
+    Every dip comes back to plateau_v, 20 mV below the rising threshold of the deck's own triangle run,
+    and rests there until rest_end. Each gives its releases up to then and the supply at its first release.
+    """
+    rising, level = level_below(triangle, events, "rising_v", "plateau_v")
     windows = events.get("dip")
     if not windows:
         raise MeasureError("the deck lists no dips")
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     dips = []
     for values in windows:
-        if len(values) != 5 or not values[0] < values[1]:
-            raise MeasureError(f"dip {values} is not 'start end depth hold recovery'")
-        start, end, depth, hold, recovery = values
-        if not time[0] <= start < end <= time[-1]:
+        if len(values) != 7 or not values[0] < values[1] < values[2] < values[3]:
+            raise MeasureError(f"dip {values} is not 'start rest rest_end end depth hold recovery'")
+        start, rest, rest_end, end, depth, hold, recovery = values
+        if not time[0] <= start < end <= time[-1] * (1 + 1e-9):
             raise MeasureError(f"dip window {start:g} to {end:g} s is outside the waveform")
         if not is_released(time, rst_n, vdd, start):
             raise MeasureError(f"rst_n is not released when the dip at {start:g} s starts")
-        inside = (time >= start) & (time <= end)
+        inside = (time >= start) & (time <= rest)
         if abs(np.min(vdd[inside]) - depth) > LEVEL_TOLERANCE_V:
             raise MeasureError(f"the dip at {start:g} s does not reach {depth:g} V")
-        below = np.nonzero(inside & (vdd < POWERUP_START_V))[0]
-        if not len(below):
-            raise MeasureError(f"the dip at {start:g} s stays above {POWERUP_START_V:g} V")
         try:
-            release = first_release_after_start(wave, end, after=time[below[-1]])
+            releases, release = rest_releases(wave, start, rest, rest_end, end, level)
         except MeasureError as error:
             raise MeasureError(f"dip at {start:g} s: {error}") from None
-        dips.append({"start": start, "depth": depth, "hold": hold, "recovery": recovery,
-                     "release_v": release, "margin_mv": 1e3 * (release - rising)})
-    return rising, dips
+        dips.append({"start": start, "depth": depth, "hold": hold, "recovery": recovery, "rest": rest_end - rest,
+                     "releases": releases, "release_v": release, "margin_mv": 1e3 * (release - rising)})
+    return rising, level, dips
 
 
 def deep_dip(wave, events, triangle):
-    """Worst release after the deep dips, against the rising threshold of the same deck."""
-    rising, dips = dip_releases(wave, events, triangle)
+    """Releases during the rests after the deep dips, and the worst first release against the rising threshold."""
+    rising, level, dips = dip_releases(wave, events, triangle)
     worst = min(dips, key=lambda dip: dip["margin_mv"])
-    return {"margin_mv": worst["margin_mv"], "release_v": worst["release_v"], "rising_v": rising,
-            "dips": len(dips)}
+    return {"releases": sum(dip["releases"] for dip in dips), "margin_mv": worst["margin_mv"],
+            "release_v": worst["release_v"], "rising_v": rising, "plateau_v": level, "dips": len(dips)}
 
 
 def plateau(wave, events, triangle):
@@ -483,10 +492,10 @@ def main(argv):
             return 1
         print(f"{name} = {value:.6g}")
     if argv[1] == "deep_dip":
-        for dip in dip_releases(*inputs("deep_dip", folder))[1]:
+        for dip in dip_releases(*inputs("deep_dip", folder))[2]:
             print(f"# dip at {1e3 * dip['start']:.3f} ms to {dip['depth']:.2f} V for {1e6 * dip['hold']:.0f} us, "
-                  f"back in {1e6 * dip['recovery']:.0f} us: released at {dip['release_v']:.4f} V, "
-                  f"margin {dip['margin_mv']:.1f} mV")
+                  f"back in {1e6 * dip['recovery']:.0f} us: {dip['releases']} releases in {1e6 * dip['rest']:.0f} us "
+                  f"of rest, released at {dip['release_v']:.4f} V, margin {dip['margin_mv']:.1f} mV")
     if argv[1] == "function":
         for when, rising, level in reset_events(read_wave(os.path.join(folder, "wave.txt"))):
             print(f"# rst_n {'released' if rising else 'asserted'} at {1e3 * when:.4f} ms, vdd {level:.4f} V")

@@ -230,78 +230,124 @@ def write_triangle(folder, falling=1.000, rising=1.035):
 
 # DEEP DIPS
 
-def deep_dip_wave(releases, depth=0.3):
-    """One dip a millisecond, each released at its own supply level on a 100 us recovery (None: never)."""
-    period = 1e-3
-    time = np.linspace(0, period * len(releases), 20001 * len(releases))
-    index = np.minimum((time // period).astype(int), len(releases) - 1)
-    phase = time - index * period
-    vdd = np.interp(phase, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, period], [1.2, 1.2, depth, depth, 1.2, 1.2])
-    level = np.array([np.inf if release is None else release for release in releases])[index]
-    low = (phase > 0.1e-3) & ((phase < 0.16e-3) | (vdd < level))
-    rst_n = np.where(low, 0.0, vdd)
-    windows = [("dip", f"{period * index} {period * (index + 1)} {depth} 50e-6 100e-6")
-               for index in range(len(releases))]
+DEEP_PERIOD = 1.2e-3
+DEEP_PLATEAU = 1.015
+
+
+def deep_dip_wave(releases, depth=0.3, plateau=DEEP_PLATEAU):
+    """One dip a period, back in 100 us to a rest from 0.26 to 0.76 ms, then 0.2 V/ms to plateau + 40 mV.
+
+    Each dip releases where the supply first reaches its entry after the hold, or halfway through
+    the rest for "rest", or never for None.
+    """
+    time = np.linspace(0, DEEP_PERIOD * len(releases), 24001 * len(releases))
+    index = np.minimum((time // DEEP_PERIOD).astype(int), len(releases) - 1)
+    phase = time - index * DEEP_PERIOD
+    vdd = np.interp(phase, [0, 0.1e-3, 0.11e-3, 0.16e-3, 0.26e-3, 0.76e-3, 0.96e-3, 1.01e-3, DEEP_PERIOD],
+                    [1.2, 1.2, depth, depth, plateau, plateau, plateau + 0.04, 1.2, 1.2])
+    rest_release = np.array([release == "rest" for release in releases])[index]
+    level = np.array([np.inf if release in (None, "rest") else release for release in releases])[index]
+    released = np.where(rest_release, phase > 0.51e-3, (phase > 0.16e-3) & (vdd >= level))
+    rst_n = np.where((phase < 0.1e-3) | released, vdd, 0.0)
+    windows = [("dip", f"{DEEP_PERIOD * index} {DEEP_PERIOD * index + 0.26e-3} {DEEP_PERIOD * index + 0.76e-3} "
+                f"{DEEP_PERIOD * (index + 1)} {depth} 50e-6 100e-6") for index in range(len(releases))]
     return time, vdd, rst_n, windows
 
 
-def write_deep_dip(folder, releases, rising_echo=1.035, depth=0.3):
-    events = write_triangle(folder) + [("rising_v", rising_echo)]
-    time, vdd, rst_n, windows = deep_dip_wave(releases, depth)
+def write_deep_dip(folder, releases, rising_echo=1.035, plateau_echo=DEEP_PLATEAU, depth=0.3,
+                   plateau=DEEP_PLATEAU):
+    events = write_triangle(folder) + [("rising_v", rising_echo), ("plateau_v", plateau_echo)]
+    time, vdd, rst_n, windows = deep_dip_wave(releases, depth, plateau)
     write(folder, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events + windows)
     return time, vdd, rst_n
 
 
-def test_deep_dip_worst_margin_known_answer(tmp_path):
-    write_deep_dip(tmp_path, [1.10, 1.06, 1.08])
+def test_deep_dip_counts_releases_in_the_rest_only(tmp_path):
+    write_deep_dip(tmp_path, [1.05, 1.04, 1.06])
     figures = measure.measure("deep_dip", tmp_path)
+    assert figures["releases"] == 0
     assert figures["rising_v"] == pytest.approx(1.035, abs=1e-3)
-    assert figures["margin_mv"] == pytest.approx(25, abs=1.0)
-    assert figures["release_v"] == pytest.approx(1.06, abs=1e-3)
+    assert figures["plateau_v"] == pytest.approx(1.015, abs=1e-6)
+    assert figures["margin_mv"] == pytest.approx(5, abs=0.5)
+    assert figures["release_v"] == pytest.approx(1.04, abs=1e-3)
     assert figures["dips"] == 3
+    write_deep_dip(tmp_path, [1.05, "rest", 1.06])
+    figures = measure.measure("deep_dip", tmp_path)
+    assert figures["releases"] == 1
+    assert figures["margin_mv"] == pytest.approx(-20, abs=0.5)
+
+
+def test_deep_dip_release_on_the_recovery_counts(tmp_path):
+    write_deep_dip(tmp_path, [1.05, 0.95])
+    figures = measure.measure("deep_dip", tmp_path)
+    assert figures["releases"] == 1
+    assert figures["margin_mv"] == pytest.approx(-85, abs=1.0)
 
 
 def test_deep_dip_worst_in_either_order(tmp_path):
-    write_deep_dip(tmp_path, [1.06, 1.10])
-    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(25, abs=1.0)
-    write_deep_dip(tmp_path, [1.10, 1.06])
-    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(25, abs=1.0)
-
-
-def test_deep_dip_early_release_is_negative(tmp_path):
-    write_deep_dip(tmp_path, [1.10, 0.95])
-    assert measure.measure("deep_dip", tmp_path)["margin_mv"] == pytest.approx(-85, abs=1.0)
+    for releases in ([1.06, 1.04], [1.04, 1.06]):
+        write_deep_dip(tmp_path, releases)
+        figures = measure.measure("deep_dip", tmp_path)
+        assert figures["margin_mv"] == pytest.approx(5, abs=0.5)
+        assert figures["release_v"] == pytest.approx(1.04, abs=1e-3)
+    for releases in (["rest", 1.04, 1.04], [1.04, 1.04, "rest"]):
+        write_deep_dip(tmp_path, releases)
+        figures = measure.measure("deep_dip", tmp_path)
+        assert figures["releases"] == 1
+        assert figures["margin_mv"] == pytest.approx(-20, abs=0.5)
 
 
 def test_deep_dip_without_release_fails(tmp_path):
-    write_deep_dip(tmp_path, [1.10, None])
+    write_deep_dip(tmp_path, [1.05, None])
     with pytest.raises(MeasureError):
         measure.measure("deep_dip", tmp_path)
 
 
-def test_deep_dip_stale_threshold_fails(tmp_path):
-    write_deep_dip(tmp_path, [1.10], rising_echo=1.000)
+def test_deep_dip_rest_against_threshold(tmp_path):
+    write_deep_dip(tmp_path, [1.05], rising_echo=1.000)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+    write_deep_dip(tmp_path, [1.05], plateau_echo=1.025, plateau=1.025)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+    write_deep_dip(tmp_path, [1.05], plateau=1.005)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+
+
+def test_deep_dip_shallow_dip_fails(tmp_path):
+    write_deep_dip(tmp_path, [1.05], depth=0.7)
+    with pytest.raises(MeasureError):
+        measure.measure("deep_dip", tmp_path)
+    time, vdd, rst_n, windows = deep_dip_wave([1.05], depth=0.45)
+    events = write_triangle(tmp_path) + [("rising_v", 1.035), ("plateau_v", DEEP_PLATEAU)]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n},
+          events + [("dip", windows[0][1].replace(" 0.45 ", " 0.3 "))])
     with pytest.raises(MeasureError):
         measure.measure("deep_dip", tmp_path)
 
 
 def test_deep_dip_missing_input_fails(tmp_path):
-    time, vdd, rst_n = write_deep_dip(tmp_path, [1.10])
+    time, vdd, rst_n = write_deep_dip(tmp_path, [1.05])
     (tmp_path / "triangle.txt").unlink()
     with pytest.raises(MeasureError):
         measure.measure("deep_dip", tmp_path)
-    for events in ([], [("rising_v", 1.035)]):
+    windows = deep_dip_wave([1.05])[3]
+    for events in ([("rising_v", 1.035), ("plateau_v", DEEP_PLATEAU)], [("rising_v", 1.035)] + windows,
+                   [("plateau_v", DEEP_PLATEAU)] + windows):
         write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, write_triangle(tmp_path) + events)
         with pytest.raises(MeasureError):
             measure.measure("deep_dip", tmp_path)
 
 
 def test_deep_dip_garbled_window_fails(tmp_path):
-    time, vdd, rst_n = write_deep_dip(tmp_path, [1.10])
-    events = write_triangle(tmp_path) + [("rising_v", 1.035), ("dip", "1e-3 0 0.3 50e-6 100e-6")]
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
-    with pytest.raises(MeasureError):
-        measure.measure("deep_dip", tmp_path)
+    time, vdd, rst_n = write_deep_dip(tmp_path, [1.05])
+    for window in ("0 0.26e-3 0.76e-3 1.2e-3 0.3 50e-6", "0 0.76e-3 0.26e-3 1.2e-3 0.3 50e-6 100e-6",
+                   "0 0.26e-3 0.76e-3 2.4e-3 0.3 50e-6 100e-6"):
+        events = write_triangle(tmp_path) + [("rising_v", 1.035), ("plateau_v", DEEP_PLATEAU), ("dip", window)]
+        write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+        with pytest.raises(MeasureError):
+            measure.measure("deep_dip", tmp_path)
 
 
 # PLATEAU
