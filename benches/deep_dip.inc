@@ -3,13 +3,14 @@
 * and dips to v_dip four times with 10 us edges, held 50 or 500 us. Each dip comes back in 100 us or
 * 1 ms to 20 mV below that threshold and rests there for 0.5 ms, where reset must stay asserted, then
 * climbs at the triangle's slope to 10 mV above it and goes on to vdd in 25 us. The deck sets v_dip.
-* The rest covers the slowest restart about twice. At ss_cold after a 100 us recovery the ready timer
-* ends 0.21 ms into the rest, and with the rest 20 mV above the threshold reset released at 0.24 ms.
+* The rest is about twice the slowest restart. At ss_cold after a 100 us recovery the ready timer
+* ends 0.23 ms into it, and with the rest 20 mV above the threshold reset released 40 us after that.
 * Dips are 0.2 ms apart at vdd, and the first comes 0.28 ms after the power-up release at ss_cold.
-* There rcap and vref are within 1 mV of their final levels once vdd is reached, and hsense within
-* 1 mV after 0.12 ms. mem charges through a diode and does not settle. It starts each dip near
-* 1.03 V, against 1.08 V after 2 ms at vdd, which only weakens kill. At tt and 70 C all of them are
-* flat once vdd is reached.
+* There rcap is within 1 mV of its final level 75 us after vdd is reached, and vref after 12 us.
+* mem and hsense charge slowly and do not settle. Each dip starts with them near 1.03 and 0.51 V,
+* against 1.08 and 0.52 V after 2 ms at vdd. A lower mem only weakens kill (0.88 against 0.89 V in
+* the dips to 0.3 V), and kill still empties hsense and both timers in every dip. At tt and 70 C
+* mem is flat 35 us after vdd is reached.
 .param v_top={vdd}
 .include benches/thresholds.inc
 .param v_plateau=1.0 v_above=0.03 t_edge=10u t_short=50u t_long=500u t_fast=100u t_slow=1m
