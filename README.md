@@ -64,7 +64,7 @@ Rows of our own:
 
 The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is at most 3409 ppm/V on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms, and the rows count releases up to the end of each rest. The supply then climbs at the triangle's slope, and every release on the climb came within 0.1 mV of that threshold. These decks were reworked after the CI run above, and their figures come from signoff sim runs of each deck at its corners (extracted core). The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp). hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The supply then climbs at the triangle's slope, and every release on the climb came within 0.1 mV of that threshold. These decks were reworked after the CI run above, and their figures come from signoff sim runs of each deck at its corners (extracted core). The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp). hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
 
 Over 0 to 70 C the threshold moves by 12 mV at most at each corner (ss_cold, the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 

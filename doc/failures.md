@@ -173,6 +173,6 @@ Each entry is a failure met while building the circuit, with its cause and the f
 ## Deep-dip margins were the timers' delay
 
 - Seen in: the deep_dip rows, which took the supply at the first release after each dip less the rising threshold of the deck's triangle. After the 1 ms recoveries at tt and 70 C they gave +4.9 to +7.4 mV, while okraw rising to rst_n released takes 4.5 us there and 9.7 us at ss_cold, 3.4 to 4.8 mV of the 0.75 to 1.05 mV/us recovery. After the 100 us recoveries the same delay is about 40 mV, so a comparator that decided at the falling threshold after a dip would still have passed.
-- Fix: as in the dip bench, each dip now comes back to 20 mV below the rising threshold that the deck measures and rests there for 0.5 ms, and the rows count releases from the recovery to the end of each rest. The supply then climbs at the triangle's slope, and the release on the climb is printed against the threshold. With the rest 20 mV above the threshold instead, reset released 0.23 ms into the rest at ss_cold after the 100 us recoveries and 0.1 ms after the 1 ms ones (a scratch copy of the 0.15 V deck), so the rest covers the restart about twice.
-- Cost: the dips are 0.2 ms apart at vdd instead of 2 ms, because rcap and vref have settled by then at ss_cold. mem then starts each dip near 1.03 V instead of 1.08 V, and kill still reaches 0.87 to 0.89 V at ss_cold and 0.59 to 0.62 V at tt and 70 C and empties hsense and both timers in every dip. Each run takes about 47 000 time points against 60 000 for the old deck (deep_dip_300 at ss_cold and at tt and 70 C, same circuit), most of them at the four falls through the falling threshold, the releases and the triangle, which both decks share. The six runs took 2.4 to 3.0 CPU minutes each, 15.9 in all, and the old deck 2.6 and 2.7 minutes, on a shared machine whose load varied between the runs.
+- Fix: as in the dip bench, each dip now comes back to 20 mV below the rising threshold that the deck measures and rests there, and the rows count releases from the recovery to the end of each rest. The supply then climbs at the triangle's slope, and the release on the climb is printed against the threshold. At ss_cold the ready timer ends 0.23 ms into the rest after the 100 us recoveries and 0.09 ms into it after the 1 ms ones, and with the rest 20 mV above the threshold reset released about 40 us after that (scratch copies of the 0.15 V deck). The rests are 0.5 and 0.25 ms, about twice the restart.
+- Cost: the dips are 0.1 ms apart at vdd instead of 2 ms, because rcap and vref have settled by then at ss_cold. mem then starts each dip near 1.01 V instead of 1.08 V, and kill still reaches 0.87 to 0.89 V at ss_cold and 0.59 to 0.62 V at tt and 70 C and empties hsense and both timers in every dip. A run takes about 45 000 time points against 60 000 for the old deck, but most of its time goes to the four falls through the falling threshold, the restarts, the releases and the triangle, which both decks share. Run side by side on the same circuit, deep_dip_300 took 208 s at ss_cold and 168 s at tt and 70 C against 237 and 181 s for the old deck, and the six runs took 16.5 CPU minutes in all, at a load average of 5 to 8 on the 8 cores.
 - Result: 0 releases in every rest of the three decks at ss_cold and at tt and 70 C, and every release on the climb within 0.1 mV of the threshold (signoff sim, extracted core).
