@@ -323,6 +323,44 @@ def plateau(wave, events, triangle):
     return {"releases": releases_between(time, rst_n, vdd, start, end), "plateau_v": level, "falling_v": falling}
 
 
+def hold_releases(folder, events, triangle):
+    """Supply at which the low-supply hold lets go on each ramp the deck lists as 'ramp = rise stop'.
+
+    Ramp N is read from rampN.txt. The hold must be asserted when the supply passes 0.6 V and
+    released when the run stops; its last fall below half the supply is the release.
+    """
+    falling = triangle_threshold(triangle, events, "falling_v")
+    ramps = events.get("ramp")
+    if not ramps:
+        raise MeasureError("the deck lists no ramps")
+    releases = []
+    for number, values in enumerate(ramps, start=1):
+        if len(values) != 2 or not 0 < values[1] <= values[0]:
+            raise MeasureError(f"ramp {values} is not 'rise stop'")
+        rise, stop = values
+        wave = read_wave(os.path.join(folder, f"ramp{number}.txt"))
+        time, vdd, hold = wave["time"], column(wave, "v(vdd)"), column(wave, "v(xramis.xout.hold)")
+        if time[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"the {1e6 * rise:g} us ramp stops at {time[-1]:g} s, before {stop:g} s")
+        start = first_crossing(time, vdd, POWERUP_START_V, rising=True)
+        if not interpolate(time, hold, start) > RELEASE_LEVEL * POWERUP_START_V:
+            raise MeasureError(f"the hold is not asserted at {POWERUP_START_V:g} V on the {1e6 * rise:g} us ramp")
+        edges = logic_edges(time, hold, vdd, min_supply=POWERUP_START_V)
+        falls = [when for when, rising in edges if not rising]
+        if not falls or edges[-1][1]:
+            raise MeasureError(f"the hold never releases on the {1e6 * rise:g} us ramp")
+        releases.append({"rise": rise, "release_v": interpolate(time, vdd, falls[-1])})
+    return falling, releases
+
+
+def hold_release(folder, events, triangle):
+    """Falling threshold less the highest supply at which the hold lets go, over the deck's ramps."""
+    falling, releases = hold_releases(folder, events, triangle)
+    highest = max(release["release_v"] for release in releases)
+    return {"margin_mv": 1e3 * (falling - highest), "release_v": highest, "falling_v": falling,
+            "ramps": len(releases)}
+
+
 def detect(wave, events):
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     step = event(events, "t_step")
@@ -447,13 +485,18 @@ FIGURES = {
     "function": function,
     "cmp_stability": cmp_stability,
     "cmp_alone": cmp_alone,
+    "hold_release": hold_release,
 }
 
 
 TRIANGLE_RUNS = {"dip", "deep_dip", "plateau", "wakeup", "function"}  # also read the deck's first run, triangle.txt
+RAMP_RUNS = {"hold_release"}  # one waveform for each ramp, rampN.txt, and no wave.txt
 
 
 def inputs(kind, folder):
+    if kind in RAMP_RUNS:
+        events = read_events(os.path.join(folder, "events.txt"))
+        return folder, events, read_wave(os.path.join(folder, "triangle.txt"))
     wave = read_wave(os.path.join(folder, "wave.txt"))
     events = read_events(os.path.join(folder, "events.txt"))
     if kind in TRIANGLE_RUNS:
@@ -487,6 +530,9 @@ def main(argv):
             print(f"# dip at {1e3 * dip['start']:.3f} ms to {dip['depth']:.2f} V for {1e6 * dip['hold']:.0f} us, "
                   f"back in {1e6 * dip['recovery']:.0f} us: released at {dip['release_v']:.4f} V, "
                   f"margin {dip['margin_mv']:.1f} mV")
+    if argv[1] == "hold_release":
+        for release in hold_releases(*inputs("hold_release", folder))[1]:
+            print(f"# {1e6 * release['rise']:g} us ramp: hold released at {release['release_v']:.4f} V")
     if argv[1] == "function":
         for when, rising, level in reset_events(read_wave(os.path.join(folder, "wave.txt"))):
             print(f"# rst_n {'released' if rising else 'asserted'} at {1e3 * when:.4f} ms, vdd {level:.4f} V")

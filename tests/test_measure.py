@@ -592,6 +592,104 @@ def test_cmp_alone_missing_or_garbled_input_fails(tmp_path):
         measure.measure("cmp_alone", tmp_path)
 
 
+# HOLD RELEASE
+
+HOLD = "v(xramis.xout.hold)"
+
+
+def hold_ramp(rise, release, stop_v=1.05, top=1.14, asserted_from=0.3):
+    """A power-up ramp whose hold is high from asserted_from until the supply reaches release (None: never)."""
+    stop = rise * stop_v / top
+    time = np.linspace(0, stop, 4001)
+    vdd = top * time / rise
+    high = (vdd >= asserted_from) & (vdd < (np.inf if release is None else release))
+    return {"time": time, "v(vdd)": vdd, HOLD: np.where(high, vdd, 0.0), "v(xramis.xout.hsense)": 0.3 * vdd}, stop
+
+
+def write_hold_ramps(folder, releases, falling_echo=1.000, **ramp):
+    events = write_triangle(folder) + [("falling_v", falling_echo)]
+    for number, (rise, release) in enumerate(releases, start=1):
+        columns, stop = hold_ramp(rise, release, **ramp)
+        write(folder, columns, [])
+        os.replace(folder / "wave.txt", folder / f"ramp{number}.txt")
+        events.append(("ramp", f"{rise} {stop}"))
+    write(folder, {"time": np.array([0.0, 1.0]), "v(vdd)": np.zeros(2)}, events)
+    (folder / "wave.txt").unlink()
+
+
+RAMPS = [10e-6, 100e-6, 1e-3, 10e-3]
+
+
+def test_hold_release_margin_known_answer(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS, [0.80, 0.86, 0.95, 0.90]))
+    figures = measure.measure("hold_release", tmp_path)
+    assert figures["falling_v"] == pytest.approx(1.000, abs=1e-3)
+    assert figures["release_v"] == pytest.approx(0.95, abs=2e-3)
+    assert figures["margin_mv"] == pytest.approx(50, abs=2.0)
+    assert figures["ramps"] == 4
+
+
+def test_hold_release_highest_in_either_order(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.97, 0.80]))
+    assert measure.measure("hold_release", tmp_path)["margin_mv"] == pytest.approx(30, abs=2.0)
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.80, 0.97]))
+    assert measure.measure("hold_release", tmp_path)["margin_mv"] == pytest.approx(30, abs=2.0)
+
+
+def test_hold_release_above_threshold_is_negative(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.85, 1.03]))
+    assert measure.measure("hold_release", tmp_path)["margin_mv"] == pytest.approx(-30, abs=2.0)
+
+
+def test_hold_that_never_releases_fails(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.85, None]))
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+
+
+def test_hold_not_asserted_at_start_fails(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:1], [0.85]), asserted_from=0.7)
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+
+
+def test_hold_release_stale_threshold_fails(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:1], [0.85]), falling_echo=0.95)
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+
+
+def test_hold_release_missing_input_fails(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.85, 0.90]))
+    (tmp_path / "ramp2.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+    write_hold_ramps(tmp_path, zip(RAMPS[:2], [0.85, 0.90]))
+    wave = measure.read_wave(tmp_path / "ramp1.txt")
+    del wave[HOLD]
+    write(tmp_path, wave, [])
+    os.replace(tmp_path / "wave.txt", tmp_path / "ramp1.txt")
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+
+
+def test_hold_release_short_run_or_garbled_ramp_fails(tmp_path):
+    write_hold_ramps(tmp_path, zip(RAMPS[:1], [0.85]), stop_v=0.9)
+    events = (tmp_path / "events.txt").read_text().splitlines()
+    events[-1] = f"ramp = 1e-05 {1e-05 * 1.05 / 1.14}"
+    (tmp_path / "events.txt").write_text("\n".join(events) + "\n")
+    with pytest.raises(MeasureError, match="stops"):
+        measure.measure("hold_release", tmp_path)
+    write_hold_ramps(tmp_path, zip(RAMPS[:1], [0.85]))
+    with open(tmp_path / "events.txt", "a") as handle:
+        handle.write("ramp = 1e-05\n")
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+    write_hold_ramps(tmp_path, [])
+    with pytest.raises(MeasureError):
+        measure.measure("hold_release", tmp_path)
+
+
 # BAD INPUT
 
 def test_missing_files_fail(tmp_path):
