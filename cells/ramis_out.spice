@@ -1,29 +1,37 @@
 .subckt ramis_out vdd vss pd pbias cmp ok rst_n sleep
 * LOW-SUPPLY HOLD
-* Three PMOS diodes carry the zero-VGS leakage of xhsink, so the sense node rises at about
-* 3 Vsg(PMOS) set at an NMOS off current. Process and temperature shifts of the two device
-* types partly cancel, which keeps the release within 0.65 to 0.86 V over corners and 0 to 70 C.
-* 1u/4u: the diode stack, one Vsg of about 0.25 V each at 1 nA
-xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhd2 hd1 hd2 hd2 hd1 sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhd3 hd2 hsense hsense hd2 sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 2.7u/1u: zero-VGS sink; a wider sink raises the release voltage
-xhsink hsense vss vss vss sg13_lv_nmos w=2.7u l=1u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u
+* Three PMOS diodes carry the zero-VGS leakage of xhsink, so hsense rises once vdd passes about three
+* Vsg at that current, and xhn then pulls holdx down against the pull-ups.
+* 1u/2u: the diode stack
+xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhd2 hd1 hd2 hd2 hd1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhd3 hd2 hsense hsense hd2 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.3u/1u: zero-VGS sink; a wider sink raises the release voltage
+xhsink hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
-* The first inverter runs from vdd, so it draws a crowbar current while hsense rests below
-* vdd by the stack. A zero-VGS pull-up in its place released the hold at 0.58 V.
-* 0.15u/10u: four in series, weak pull-up on a slow node
-xhi1 vdd hsense hi1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhi2 hi1 hsense hi2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhi4 hi2 hsense hi3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhi5 hi3 hsense holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.15u/2u: long for the slow sense node
-xhi3 holdx hsense vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Assert the hold at a fast power-up as well. The stack capacitance would drag hsense up
-* with the edge, so hsense is loaded and holdx is lifted with the supply.
-* 30 fF each: the hold then covers a 1 us power-up edge at tt and at ss, 0 C
-xhcap hsense vss cap_cmim w=4.5u l=4.5u
-xhup vdd holdx cap_cmim w=4.5u l=4.5u
+* The weak pull-up is gated from hd2, two diodes below vdd, so it draws about 3 nA at rest where an
+* inverter gated from hsense drew 20 nA. Alone it asserts the hold again at 0.58 to 0.66 V on a
+* falling supply.
+* 0.15u/10u: two in series
+xhw1 vdd hd2 hw1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhw2 hw1 hd2 holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The strong pull-up is on while rcap is low, from the hold until the ready timer ends, so holdx
+* follows a fast edge and the release stays within 0.7 to 0.95 V on 10 us to 10 ms ramps.
+* 0.15u/0.5u: enable
+xhe vdd rcap hs1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/10u: two in series, about 90 nA at tt while enabled
+xhl1 hs1 vss hs2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhl2 hs2 vss hs3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/1u: short, a small gate on hsense
+xhp hs3 hsense holdx vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/2u: pull-down
+xhn holdx hsense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Assert the hold at a fast power-up as well. The stack capacitance drags hsense up with the edge,
+* so hsense is loaded and holdx is lifted with the supply. Larger capacitors delay the release on
+* 10 to 100 us ramps at ss, where the stack carries tens of pA.
+* 3.4 fF and 9.4 fF: the hold then covers a 1 us edge at every corner
+xhcap hsense vss cap_cmim w=1.5u l=1.5u
+xhup vdd holdx cap_cmim w=2.5u l=2.5u
 
 * DEEP-DIP DETECTOR
 * mem keeps the supply level of before a dip. On a slow fall, or down to 0.5 to 0.65 V, xkn carries
