@@ -77,8 +77,8 @@ xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p 
 xwsrc wcap pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 0.3u/1u: discharges the capacitor in tens of ns, and leaks little against 7 nA
 xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 108 fF: about 6 us, which follows the bias start and the comparator decision
-xwcap wcap vss cap_cmim w=8.5u l=8.5u
+* 63 fF beside about 20 fF of gates: 4.5 us at tt and 7 us at ss_cold, counted from the comparator's decision
+xwcap wcap vss cap_cmim w=6.5u l=6.5u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xwi1 wdn wcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
