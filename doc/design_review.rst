@@ -131,8 +131,10 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
    * - R14
      - The first hold inverter draws about 19 nA of crowbar current while its input rests mid-supply.
      - moderate
-     - Open. A leakage pull-up in its place released the hold at 0.58 V (see Design failures).
-     - supply_current_pd, still met
+     - The pull-up that stays on at rest is gated from hd2, two diode drops below vdd, and a strong one
+       is enabled only from the hold until the ready timer ends. The hold draws 3.3 nA at tt, and the
+       power-down current is 33.9 nA (idd, signoff sim).
+     - supply_current_pd
    * - R15
      - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
      - moderate
@@ -195,3 +197,11 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        event (comparator output, hold, timer capacitors), and each measurement has tests of the failing
        cases in ``tests/test_measure.py``.
      - comparator_stability, dip_recovery, wakeup_held, function_typical, function_corners
+   * - R25
+     - The hold lets go at 0.96 V at ss_cold on a 1 ms ramp, 26 mV below the falling threshold, so a
+       slower sense node or a faster ramp would let the hold rather than the comparator set the release.
+     - moderate
+     - The strong pull-up above sets the release, and the capacitors that lag the sense node are
+       smaller. On ramps of 10 us to 10 ms the hold lets go at 0.73 to 0.96 V, at least 39.8 mV below
+       the falling threshold at ss_cold, ss at 70 C, tt, tt at 70 C and ff_hot (signoff sim).
+     - hold_release_margin

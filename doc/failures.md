@@ -86,6 +86,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: a 1u/0.13u zero-VGS PMOS as the inverter's pull-up. The block fell to 11.6 nA, but on a 1 ms power-up at tt the hold released at 0.58 V and reset was high at 0.6 V (function bench, one error).
 - Also seen there: the comparator, released from its held state by the ready timer, drove okraw high at 0.6 V with vdiv at 0.08 V and vref at 0.21 V. Its cause is not found, and the comparator at 0.6 V has not been run alone.
 - State: reverted. The crowbar stays, and supply_current_pd is still met. With the hold released at its designed level the same bench had no error at tt.
+- Later: the hold now pulls up from hd2 at rest, and the crowbar is gone (the entry on the hold released near the falling threshold).
 
 ## NaN in Newton at the Schmitt flip
 
@@ -169,3 +170,23 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried first: each class as one device with all of its fingers (M4 as w=600u, ng=60). The trip at tt took 38 s against 71 s and moved by 0.04 mV, but ref_start at ss_cold settled in 123.8 us against 136.5 us. PSP103 gives a device of many fingers less gate-drain capacitance than as many separate devices (7.3 fF for two 10 um fingers against 9.3 fF for two devices, ss at 0 C). The layout draws M4 and M5 as two PCells of 30 fingers each, so that case may well be nearer the silicon, but it is a change of the device model rather than of the simulation, and the multiplier keeps the schematic's instances and the slower start-up. With M1 merged as well, σ(vref) was 2.49 mV with the mean 1.3 mV higher.
 - Decks: the threshold triangles (benches/triangle.inc) start their falling leg at 0.5 ms, because at ss_cold and 0 C the ready timer releases reset 0.22 ms into the run, and run at the deck's rate only from 1.08 V down to 0.92 V and from 0.94 V up to 1.13 V, at 1 V/ms elsewhere. The power-up decks hold 0.4 ms (100 us ramp) and 0.2 ms (10 ms ramp) at vdd and end their slow window at 1.13 V, detect steps at 0.5 ms, the function deck judges reset high 0.4 ms after each recovery, and cs_drag runs one triangle to 0.7 V at 0.1 V/ms in place of two.
 - Results with all of the above (signoff sim, extracted core, each bench at tt, ss_cold and ff_hot): every run finished. The worst figures against the CI run of commit 6b1a893, whose decks and circuit were the same but for the mismatch draws: falling_threshold 0.98802 to 1.0002 V (0.988 to 1.000), hysteresis 40.108 to 46.114 mV (40.1 to 46.1), powerup_100us +51.56 mV (+51.9), powerup_10ms +0.882 mV (+0.89), fast_detection 1.98 us (2.25), wakeup_time 17.23 us (17.4), idd 238.2 and 52.68 nA (238 and 52.7), hysteresis_after_deep_triangle 40.69 mV (40.8), and no error, release or wrong release in function, plateau, dip, powerup_mid and wakeup. Each moved by less than a tenth of its margin. The merged reference devices draw their own mismatch numbers, so the 30 samples at tt are new draws: falling_v 0.9732 to 1.0109 V with σ 8.77 mV, and hysteresis 40.24 to 43.76 mV.
+
+## Hold released near the falling threshold at ss
+
+- Seen in: design review R25 (the function deck's 1 ms ramp), then benches/hold_release.sp, which powers up in 10 us, 100 us, 1 ms and 10 ms and takes the highest supply at which hold falls below half the supply. Against the falling threshold of the same deck the margin was +24.3 mV at ss_cold (0.9625 V on the 1 ms ramp), -20.0 mV at ss and 70 C (1.0195 V on the 100 us ramp), +87.0 mV at tt, +84.7 mV at tt and 70 C and +140.3 mV at ff_hot (signoff sim, schematic, before the change below).
+- Cause: hsense runs on the zero-VGS leakage of xhsink, 27 pA at ss and 0 C and about 1 nA at ss and 70 C. The 30 fF of xhcap and the gates on hsense lag any ramp of 30 us to 1 ms by up to 100 mV at ss, while the release on a slow ramp was already 0.87 to 0.92 V there. The trip of the first inverter on hsense moved from 0.25 V at ss and 0 C to 0.10 V at ff_hot, so the release also spread with process.
+- Tried, on a deck of the hold alone with 1 us to 10 ms ramps at ss, tt and ff at 0 and 70 C: a 2u sink lowered every release by about 40 mV (0.966 V at ss and 70 C on a 100 us ramp) and cut the crowbar from 22 to 17.8 nA, but left the fast edges as they were. Five or six pull-up devices in place of four cut the crowbar to 12 to 14.5 nA, but their gates lift hsense with a fast edge, and the hold let go at 0.35 to 0.6 V at ff_hot and at tt on 10 and 30 us ramps.
+- Tried: the pull-up gated from hd2 alone, 2 to 6 nA at tt, which gives a release of 0.70 to 0.80 V on a slow ramp at every corner. At ss and 0 C it carries well under 1 nA, so holdx cannot follow a 10 to 100 us ramp. Without xhup the hold did not assert at all on those ramps, and with it the release moved to 1.05 to 1.14 V.
+- Fix: the weak pull-up gated from hd2 stays on, and a strong one (0.15u/1u from hsense behind 20 um of always-on PMOS, about 90 nA at tt) is enabled while rcap is low, that is from the hold until the ready timer has run. The strong pull-up sets the release and lets holdx follow a fast edge without a large xhup, so xhcap and xhup shrink to 3.4 and 9.4 fF. The diodes are 1u/2u and the sink 2.3u/1u. The margin is now +42.3 mV at ss_cold (0.9445 V, 100 us ramp), +39.8 mV at ss and 70 C (0.9597 V, 10 us ramp), +105.0 mV at tt, +123.8 mV at tt and 70 C and +208.4 mV at ff_hot, and the release lies within 0.73 to 0.96 V over the four ramps at those five conditions (signoff sim, schematic). On a 1 us power-up edge the hold is asserted at 0.6 V at ss_cold, tt, ff_hot and ff at 0 C and lets go at 0.84 to 1.07 V, with rst_n low until the timers end (scratch runs of the whole circuit). function has no error at tt, ss_cold and ff_hot at their own temperatures and at 70 C, powerup_100us is met by 51.7 to 82.7 mV and powerup_10ms by 0.88 to 1.96 mV at the three corners.
+- Hazard: with only the weak pull-up left, the hold asserts again at 0.58 to 0.66 V on a falling supply (the hold alone, DC), where it used to at 0.70 to 0.92 V. It then resets rcap, which enables the strong pull-up again, so the next release comes at the strong pull-up's level. The strong pull-up only adds to the weak one, so the release can never lie below the assert level.
+
+## Power-down current of the hold
+
+- Seen in: the idd bench, 52.7 nA in power-down at tt, 31 nA of it in ramis_out, mostly the crowbar of the first hold inverter while hsense rests at 0.54 V (about 19 nA), against an aim of 42 nA.
+- Fix: the hold of the entry above, whose weak pull-up sees two diode drops rather than three and so is barely on at rest. The hold alone draws 3.3 nA at tt where it drew 22 nA (DC, 1.2 V), and idd gives 33.9 nA in power-down and 219.5 nA active at tt (signoff sim, schematic). The earlier attempt with a zero-VGS pull-up is in the entry on the hold detector without crowbar current.
+
+## Wake-up timer
+
+- Seen in: the wakeup bench at ss_cold, reset valid 17.2 us after pd release, of which the comparator's decision took 6.6 us and the timer, counted from that decision, 10.6 us, against an aim of 14 us.
+- Tried: xwcap at 69 fF (6.8 um square) in place of 108 fF gave 14.27 us at ss_cold and 9.34 us at tt. The timer shrank only to 0.72 of its length, because the two 0.15u/10u gates of the detecting inverter add about 20 fF to wcap.
+- Fix: 63 fF (6.5 um square). Wake-up is 13.81 us at ss_cold (decision 6.83 us, timer 7.00 us), 9.06 us at tt and 5.63 us at ff_hot, with no wrong release at 0.9 V or 20 mV below the falling threshold (signoff sim, schematic). The timer is also the last delay before each release, so the margins that rest on it shrink: powerup_10ms at ff_hot is +0.79 mV against +0.88 mV, and deep_dip_450 at tt and 70 C +4.09 mV.
