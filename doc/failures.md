@@ -86,6 +86,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: a 1u/0.13u zero-VGS PMOS as the inverter's pull-up. The block fell to 11.6 nA, but on a 1 ms power-up at tt the hold released at 0.58 V and reset was high at 0.6 V (function bench, one error).
 - Also seen there: the comparator, released from its held state by the ready timer, drove okraw high at 0.6 V with vdiv at 0.08 V and vref at 0.21 V. Its cause is not found, and the comparator at 0.6 V has not been run alone.
 - State: reverted. The crowbar stays, and supply_current_pd is still met. With the hold released at its designed level the same bench had no error at tt.
+- Later: the hold now pulls up from hd2 at rest, and the crowbar is gone (the entry on the hold released near the falling threshold).
 
 ## NaN in Newton at the Schmitt flip
 
@@ -176,3 +177,24 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Fix: as in the dip bench, each dip now comes back to 20 mV below the rising threshold that the deck measures and rests there, and the rows count releases from the recovery to the end of each rest. The supply then climbs at the triangle's slope, and the release on the climb is printed against the threshold. At ss_cold the ready timer ends 0.23 ms into the rest after the 100 us recoveries and 0.09 ms into it after the 1 ms ones, and with the rest 20 mV above the threshold reset released about 40 us after that (scratch copies of the 0.15 V deck). The rests are 0.5 and 0.25 ms, about twice the restart.
 - Cost: the dips are 0.1 ms apart at vdd instead of 2 ms, because rcap and vref have settled by then at ss_cold. mem then starts each dip near 1.01 V instead of 1.08 V, and kill still reaches 0.87 to 0.89 V at ss_cold and 0.59 to 0.62 V at tt and 70 C and empties hsense and both timers in every dip. A run takes about 45 000 time points against 60 000 for the old deck, but most of its time goes to the four falls through the falling threshold, the restarts, the releases and the triangle, which both decks share. Run side by side on the same circuit, deep_dip_300 took 208 s at ss_cold and 168 s at tt and 70 C against 237 and 181 s for the old deck, and the six runs took 16.5 CPU minutes in all, at a load average of 5 to 8 on the 8 cores.
 - Result: 0 releases in every rest of the three decks at ss_cold and at tt and 70 C, and every release on the climb within 0.1 mV of the threshold (signoff sim, extracted core).
+
+
+## Hold released near the falling threshold at ss
+
+- Seen in: design review R25 (the function deck's 1 ms ramp), then benches/hold_release.sp, which powers up in 10 us, 100 us, 1 ms and 10 ms and takes the highest supply at which hold falls below half the supply. Against the falling threshold of the same deck the margin was +24.3 mV at ss_cold (0.9625 V on the 1 ms ramp), -20.0 mV at ss and 70 C (1.0195 V on the 100 us ramp), +87.0 mV at tt, +84.7 mV at tt and 70 C and +140.3 mV at ff_hot (signoff sim, schematic, before the change below).
+- Cause: hsense runs on the zero-VGS leakage of xhsink, 27 pA at ss and 0 C and about 1 nA at ss and 70 C. The 30 fF of xhcap and the gates on hsense lag any ramp of 30 us to 1 ms by up to 100 mV at ss, while the release on a slow ramp was already 0.87 to 0.92 V there. The trip of the first inverter on hsense moved from 0.25 V at ss and 0 C to 0.10 V at ff_hot, so the release also spread with process.
+- Tried, on a deck of the hold alone with 1 us to 10 ms ramps at ss, tt and ff at 0 and 70 C: a 2u sink lowered every release by about 40 mV (0.966 V at ss and 70 C on a 100 us ramp) and cut the crowbar from 22 to 17.8 nA, but left the fast edges as they were. Five or six pull-up devices in place of four cut the crowbar to 12 to 14.5 nA, but their gates lift hsense with a fast edge, and the hold let go at 0.35 to 0.6 V at ff_hot and at tt on 10 and 30 us ramps.
+- Tried: the pull-up gated from hd2 alone, 2 to 6 nA at tt, which gives a release of 0.70 to 0.80 V on a slow ramp at every corner. At ss and 0 C it carries well under 1 nA, so holdx cannot follow a 10 to 100 us ramp. Without xhup the hold did not assert at all on those ramps, and with it the release moved to 1.05 to 1.14 V.
+- Fix: the weak pull-up gated from hd2 stays on, and a strong one (0.15u/1u from hsense behind 20 um of always-on PMOS, about 90 nA at tt) is enabled while rcap is low, that is from the hold until the ready timer has run. The strong pull-up sets the release and lets holdx follow a fast edge without a large xhup, so xhcap and xhup shrink to 3.4 and 9.4 fF. The diodes are 1u/2u and the sink 2.3u/1u. The margin is now +42.3 mV at ss_cold (0.9445 V, 100 us ramp), +39.8 mV at ss and 70 C (0.9597 V, 10 us ramp), +105.0 mV at tt, +123.8 mV at tt and 70 C and +208.4 mV at ff_hot, and the release lies within 0.73 to 0.96 V over the four ramps at those five conditions (signoff sim, schematic). On a 1 us power-up edge the hold is asserted at 0.6 V at ss_cold, tt, ff_hot and ff at 0 C and lets go at 0.84 to 1.07 V, with rst_n low until the timers end (scratch runs of the whole circuit). function has no error at tt, ss_cold and ff_hot at their own temperatures and at 70 C, powerup_100us is met by 51.7 to 82.7 mV and powerup_10ms by 0.88 to 1.96 mV at the three corners.
+- Hazard: with only the weak pull-up left, the hold asserts again at 0.58 to 0.66 V on a falling supply (the hold alone, DC), where it used to at 0.70 to 0.92 V. It then resets rcap, which enables the strong pull-up again, so the next release comes at the strong pull-up's level. The strong pull-up only adds to the weak one, so the release can never lie below the assert level.
+
+## Power-down current of the hold
+
+- Seen in: the idd bench, 52.7 nA in power-down at tt, 31 nA of it in ramis_out, mostly the crowbar of the first hold inverter while hsense rests at 0.54 V (about 19 nA), against an aim of 42 nA.
+- Fix: the hold of the entry above, whose weak pull-up sees two diode drops rather than three and so is barely on at rest. The hold alone draws 3.3 nA at tt where it drew 22 nA (DC, 1.2 V), and idd gives 33.9 nA in power-down and 219.5 nA active at tt (signoff sim, schematic). The earlier attempt with a zero-VGS pull-up is in the entry on the hold detector without crowbar current.
+
+## Wake-up timer
+
+- Seen in: the wakeup bench at ss_cold, reset valid 17.2 us after pd release, of which the comparator's decision took 6.6 us and the timer, counted from that decision, 10.6 us, against an aim of 14 us.
+- Tried: xwcap at 69 fF (6.8 um square) in place of 108 fF gave 14.27 us at ss_cold and 9.34 us at tt. The timer shrank only to 0.72 of its length, because the two 0.15u/10u gates of the detecting inverter add about 20 fF to wcap.
+- Fix: 63 fF (6.5 um square). Wake-up is 13.81 us at ss_cold (decision 6.83 us, timer 7.00 us), 9.06 us at tt and 5.63 us at ff_hot, with no wrong release at 0.9 V or 20 mV below the falling threshold (signoff sim, schematic). The timer is also the last delay before each release, so the margins that rest on it shrink: powerup_10ms at ff_hot is +0.79 mV against +0.88 mV, and deep_dip_450 at tt and 70 C +4.09 mV.
