@@ -18,15 +18,11 @@ vnoise supply supply_ramp dc 0 trrandom(2 4u 1m {noise_sd} 0)
 vpd pd_drive 0 0
 
 .control
-save v(vdd) v(xramis.cmp) v(xramis.vref) v(xramis.vdiv) v(xramis.ok)
-
-* 1e-5 keeps this run to about 3 minutes, and the figure counts edges, not levels. At 1e-4 the
-* ff_hot run stopped in the power-up ramp.
-option reltol=1e-5
+save v(vdd) v(xramis.cmp) v(xramis.vref) v(xramis.vdiv) v(xramis.ok) v(xramis.xout.okraw) v(rst_n)
 tran 2u $&t_end 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(vdd) v(xramis.cmp) v(xramis.vref) v(xramis.vdiv) v(xramis.ok)
+wrdata wave.txt v(vdd) v(xramis.cmp) v(xramis.vref) v(xramis.vdiv) v(xramis.ok) v(xramis.xout.okraw) v(rst_n)
 echo "t_fall = $&t_fall" > events.txt
 echo "t_end = $&t_end" >> events.txt
 echo "crossings = 2" >> events.txt

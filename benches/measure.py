@@ -422,11 +422,28 @@ def comparator_edges(time, output, vdd, start, end, crossings):
     return {"edges": len(inside), "extra_edges": len(inside) - crossings}
 
 
+def logic_edge_count(time, signal, vdd, start, end, crossings, name):
+    """Edges of a full-swing node at vdd/2 between start and end; fewer than the crossings is an error."""
+    edges = logic_edges(time, signal, vdd, min_supply=POWERUP_START_V)
+    inside = [when for when, _ in edges if start <= when <= end]
+    if len(inside) < crossings:
+        raise MeasureError(f"{name} switches {len(inside)} times for {crossings} crossings")
+    return len(inside)
+
+
 def cmp_stability(wave, events):
-    """Comparator edges beyond one for each crossing the ramp makes."""
-    time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(xramis.cmp)")
+    """Edges beyond one for each crossing of the ramp, worst of cmp, okraw and rst_n.
+
+    cmp is counted with the 0.3/0.7 band, okraw and rst_n at vdd/2, where the next gate switches.
+    """
+    time, vdd = wave["time"], column(wave, "v(vdd)")
     crossings = int(event(events, "crossings"))
-    return comparator_edges(time, output, vdd, event(events, "t_fall"), event(events, "t_end"), crossings)
+    start, end = event(events, "t_fall"), event(events, "t_end")
+    figures = {"cmp_edges": comparator_edges(time, column(wave, "v(xramis.cmp)"), vdd, start, end, crossings)["edges"]}
+    for name, signal in (("okraw", "v(xramis.xout.okraw)"), ("rst_n", "v(rst_n)")):
+        figures[name + "_edges"] = logic_edge_count(time, column(wave, signal), vdd, start, end, crossings, name)
+    figures["extra_edges"] = max(figures.values()) - crossings
+    return figures
 
 
 def cmp_alone(wave, events):

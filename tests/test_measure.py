@@ -541,30 +541,96 @@ def test_function_bad_window_fails(tmp_path):
 
 # STABILITY
 
+def stability_columns(time, vdd, cmp, okraw=None, rst_n=None):
+    okraw = cmp if okraw is None else okraw
+    rst_n = okraw if rst_n is None else rst_n
+    return {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": cmp, "v(xramis.xout.okraw)": okraw, "v(rst_n)": rst_n}
+
+
 def test_cmp_stability_counts_chatter(tmp_path):
     time, vdd, half = triangle()
     output = comparator_reset(vdd, 1.0, 1.0)
     events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": output}, events)
-    assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 0
+    write(tmp_path, stability_columns(time, vdd, output), events)
+    figures = measure.measure("cmp_stability", tmp_path)
+    assert (figures["cmp_edges"], figures["okraw_edges"], figures["rst_n_edges"]) == (2, 2, 2)
+    assert figures["extra_edges"] == 0
     chatter = output.copy()
     chatter[(time > 0.2 * half) & (time < 0.21 * half)] = 0.0
     chatter[(time > 1.9 * half) & (time < 1.91 * half)] = 0.0
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": chatter}, events)
+    write(tmp_path, stability_columns(time, vdd, chatter, output, output), events)
     assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 4
+
+
+def lingering_cmp(time, vdd, windows):
+    """cmp of an ideal comparator, held at vdd/2 with +-0.12 vdd of 125 kHz ripple in each (start, length)."""
+    cmp = comparator_reset(vdd, 1.0, 1.0)
+    for start, length in windows:
+        lingering = (time >= start) & (time < start + length)
+        cmp[lingering] = vdd[lingering] * (0.5 + 0.12 * np.cos(2 * np.pi * 125e3 * (time[lingering] - start)))
+    return cmp
+
+
+def test_cmp_stability_lingering_cmp_seen_after_the_stage(tmp_path):
+    """cmp lingers 40 us at vdd/2 on the falling crossing and one ripple period on the rising one.
+
+    The 0.3/0.7 band sees one edge each time, while a stage that switches at vdd/2 makes ten extra
+    edges in the 40 us and two in the period.
+    """
+    time, vdd, half = triangle(points=300001)
+    falling, rising = half - 0.1 / 100, half + 0.1 / 100
+    cmp = lingering_cmp(time, vdd, [(falling, 40e-6), (rising, 8e-6)])
+    okraw = np.where(cmp > 0.5 * vdd, vdd, 0.0)
+    clean = comparator_reset(vdd, 1.0, 1.0)
+    events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
+    write(tmp_path, stability_columns(time, vdd, cmp, okraw, clean), events)
+    figures = measure.measure("cmp_stability", tmp_path)
+    assert figures["cmp_edges"] == 2
+    assert figures["okraw_edges"] == 14
+    assert figures["rst_n_edges"] == 2
+    assert figures["extra_edges"] == 12
+
+
+def test_cmp_stability_worst_in_either_order(tmp_path):
+    time, vdd, half = triangle()
+    clean = comparator_reset(vdd, 1.0, 1.0)
+    more, fewer = clean.copy(), clean.copy()
+    for share in (0.2, 0.3, 0.4):
+        more[(time > share * half) & (time < (share + 0.01) * half)] = 0.0
+    fewer[(time > 0.5 * half) & (time < 0.51 * half)] = 0.0
+    events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
+    for okraw, rst_n in ((more, fewer), (fewer, more)):
+        write(tmp_path, stability_columns(time, vdd, clean, okraw, rst_n), events)
+        assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 6
+    for cmp, okraw in ((more, fewer), (fewer, more)):
+        write(tmp_path, stability_columns(time, vdd, cmp, okraw, clean), events)
+        assert measure.measure("cmp_stability", tmp_path)["extra_edges"] == 6
 
 
 def test_cmp_stability_missing_edge_fails(tmp_path):
     time, vdd, half = triangle()
     events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": vdd}, events)
+    write(tmp_path, stability_columns(time, vdd, vdd), events)
     with pytest.raises(MeasureError):
         measure.measure("cmp_stability", tmp_path)
     output = comparator_reset(vdd, 1.0, 1.0)
-    output[time > half] = output[time <= half][-1]
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(xramis.cmp)": output}, events)
-    with pytest.raises(MeasureError):
-        measure.measure("cmp_stability", tmp_path)
+    stuck = output.copy()
+    stuck[time > half] = stuck[time <= half][-1]
+    for columns in (stability_columns(time, vdd, stuck), stability_columns(time, vdd, output, stuck, output),
+                    stability_columns(time, vdd, output, output, stuck)):
+        write(tmp_path, columns, events)
+        with pytest.raises(MeasureError):
+            measure.measure("cmp_stability", tmp_path)
+
+
+def test_cmp_stability_missing_column_fails(tmp_path):
+    time, vdd, half = triangle()
+    events = [("t_fall", 0), ("t_end", 2 * half), ("crossings", 2)]
+    columns = stability_columns(time, vdd, comparator_reset(vdd, 1.0, 1.0))
+    for name in ("v(xramis.cmp)", "v(xramis.xout.okraw)", "v(rst_n)"):
+        write(tmp_path, {key: values for key, values in columns.items() if key != name}, events)
+        with pytest.raises(MeasureError):
+            measure.measure("cmp_stability", tmp_path)
 
 
 def comparator_triangle(points=4001):
