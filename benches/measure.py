@@ -446,6 +446,25 @@ def cmp_stability(wave, events):
     return figures
 
 
+def ripple(wave, events):
+    """rst_n edges beyond one assert on the falling leg and one release on the rising leg."""
+    time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+    start, turn, end = event(events, "t_slow"), event(events, "t_turn"), event(events, "t_end")
+    if not time[0] <= start < turn < end <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"triangle {start:g} to {end:g} s is outside the waveform")
+    if not is_released(time, rst_n, vdd, start):
+        raise MeasureError("rst_n is not released when the slow falling leg starts")
+    edges = logic_edges(time, rst_n, vdd, min_supply=POWERUP_START_V)
+    if not edges_between(edges, start, turn, rising=False):
+        raise MeasureError("rst_n never asserts on the falling leg")
+    if not edges_between(edges, turn, end, rising=True):
+        raise MeasureError("rst_n never releases on the rising leg")
+    if not is_released(time, rst_n, vdd, end):
+        raise MeasureError("rst_n is not released at the end of the rising leg")
+    count = len([when for when, _ in edges if start <= when <= end])
+    return {"edges": count, "extra_edges": count - 2}
+
+
 def cmp_alone(wave, events):
     """Edges of the comparator alone beyond one for each crossing of its inputs."""
     time, vdd, output = wave["time"], column(wave, "v(vdd)"), column(wave, "v(out)")
@@ -472,6 +491,7 @@ FIGURES = {
     "idd": idd,
     "function": function,
     "cmp_stability": cmp_stability,
+    "ripple": ripple,
     "cmp_alone": cmp_alone,
 }
 

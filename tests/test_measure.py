@@ -633,6 +633,55 @@ def test_cmp_stability_missing_column_fails(tmp_path):
             measure.measure("cmp_stability", tmp_path)
 
 
+# RIPPLE
+
+def rippled_triangle(points=20001):
+    """A 0.2 V/ms triangle from 1.07 V to 0.95 V and back, with 15 mV of 200 kHz ripple."""
+    start, rate = 200e-6, 200.0
+    turn = start + 0.12 / rate
+    end = turn + 0.12 / rate
+    time = np.linspace(0, end, points)
+    vdd = np.interp(time, [0, start, turn, end], [1.07, 1.07, 0.95, 1.07]) + 0.015 * np.sin(2 * np.pi * 200e3 * time)
+    events = [("t_slow", start), ("t_turn", turn), ("t_end", end)]
+    return time, vdd, events
+
+
+def test_ripple_clean_and_chattering_reset(tmp_path):
+    time, vdd, events = rippled_triangle()
+    rst_n = comparator_reset(vdd, 1.0, 1.04)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("ripple", tmp_path) == {"edges": 2, "extra_edges": 0}
+    rst_n = comparator_reset(vdd, 1.0, 1.0)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    figures = measure.measure("ripple", tmp_path)
+    assert figures["extra_edges"] == figures["edges"] - 2
+    assert figures["extra_edges"] >= 4
+
+
+def test_ripple_known_glitches(tmp_path):
+    time, vdd, events = rippled_triangle()
+    rst_n = comparator_reset(vdd, 1.0, 1.04)
+    slow, turn = events[0][1], events[1][1]
+    rst_n[(time > slow + 0.2 * (turn - slow)) & (time < slow + 0.21 * (turn - slow))] = 0.0
+    rst_n[(time > turn) & (time < turn + 5e-6)] = vdd[(time > turn) & (time < turn + 5e-6)]
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+    assert measure.measure("ripple", tmp_path)["extra_edges"] == 4
+
+
+def test_ripple_missing_assert_release_or_column_fails(tmp_path):
+    time, vdd, events = rippled_triangle()
+    for rst_n in (vdd.copy(), np.zeros_like(vdd), comparator_reset(vdd, 0.9, 1.04), comparator_reset(vdd, 1.0, 1.2)):
+        write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
+        with pytest.raises(MeasureError):
+            measure.measure("ripple", tmp_path)
+    write(tmp_path, {"time": time, "v(vdd)": vdd}, events)
+    with pytest.raises(MeasureError):
+        measure.measure("ripple", tmp_path)
+    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": comparator_reset(vdd, 1.0, 1.04)}, events[:2])
+    with pytest.raises(MeasureError):
+        measure.measure("ripple", tmp_path)
+
+
 def comparator_triangle(points=4001):
     """inp rises from 20 mV below inn to 20 mV above and back; out follows with a 1 mV lag."""
     start, turn, end = 100e-6, 1.05e-3, 2.0e-3
