@@ -104,14 +104,23 @@ xrd3 rdone rdn rd1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 xrd2 rdone rdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrd4 rdone hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* INPUT INVERTER
-* No Schmitt feedback pair. The divider tap already gives the hysteresis, and a second
-* regenerating loop here left ngspice's Newton iterate at tens of volts in the PSP devices.
-* 0.15u/2u: long stacks, cmp can move slowly
+* SCHMITT INPUT
+* Levels on cmp, the cell alone with cmp ramped slowly, 0 to 70 C (rising, falling):
+*   ss at 1.14 V  770 to 772 mV, 318 to 322 mV
+*   tt at 1.2 V   831 to 832 mV, 343 to 348 mV
+*   ff at 1.26 V  890 to 893 mV, 373 to 381 mV
+*   0.6 V         344 to 370 mV, 154 to 166 mV
+* Both stay outside 0.38 to 0.62 of vdd, where cmp moves when it lingers at half the supply with
+* 0.12 vdd of ripple. Between the levels the feedback path draws 0.4 to 1.2 uA.
+* 0.15u/2u PMOS and 0.15u/6u NMOS: balanced near mid-supply with little gate on cmp; stacks of
+* 0.15u/4u and 0.15u/12u slowed cmp enough to add 0.7 us to the wake-up at ss_cold
 xsp1 sp cmp vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsp2 sx cmp sp vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn2 sx cmp sn vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn1 sn cmp vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsn2 sx cmp sn vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsn1 sn cmp vss vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/1u: feedback, sets the spread of the two levels
+xspf sp sx vss vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xsnf sn sx vdd vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.3u/0.5u: small logic
 xso1 okraw sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xso2 okraw sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
