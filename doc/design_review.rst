@@ -5,6 +5,7 @@ The plan was read by reviewers who had no part in it and were given only the req
 plan. They worked concrete cases by hand and ran no simulation, so each severity below is theirs and
 each figure in the cases is an estimate. A second reading of the plan and the specification added
 cases S1 to S3, and a reading of the first complete circuit added R12 to R20, some of them measured at ss_cold.
+A third review, of the drawn core, added R21 to R25.
 Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The open ones are listed in
 ``signoff/pending``.
 
@@ -195,3 +196,22 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        event (comparator output, hold, timer capacitors), and each measurement has tests of the failing
        cases in ``tests/test_measure.py``.
      - comparator_stability, dip_recovery, wakeup_held, function_typical, function_corners
+   * - R21
+     - The stability figure counts only cmp edges inside a 0.3/0.7 band, so a cmp that lingers 40 us at
+       half the supply with ±0.12 vdd of 125 kHz ripple reads 0 extra edges while a single-level input
+       after it switches on every ripple crossing.
+     - moderate
+     - cmp_stability also saves okraw and rst_n, counts their edges at vdd/2 and reports the largest
+       excess of the three over the crossings. Any of them with fewer edges than crossings fails the
+       run. A test builds the lingering case and expects 12 extra edges on okraw.
+     - comparator_stability, ``tests/test_measure.py``
+   * - R24
+     - The Schmitt output stage of the specification had lost its feedback pair, whose regeneration had
+       stopped runs, and the 0.5 us step cap had never been run with the pair in place.
+     - serious
+     - The pair is back on stacks of 0.15u/2u PMOS and 0.15u/6u NMOS with 0.15u/1u feedback, switching at
+       0.68 to 0.71 and 0.28 to 0.30 of vdd over the corners. No run of the whole configuration stopped
+       with it. The row output_ripple runs a 0.2 V/ms triangle through both thresholds with 30 mV peak
+       to peak of 200 kHz ripple on the supply and counts rst_n edges beyond one assert and one
+       release.
+     - every whole-circuit row, output_ripple

@@ -61,10 +61,13 @@ Rows of our own:
 | deep_dip_150_hot, _300_hot, _450_hot | 0 releases | tt, 70 C | 0 | met |
 | plateau_below_falling | 0 releases | every corner | 0 | met |
 | plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
+| output_ripple | 0 extra edges | every corner | 0 | met |
+
+ramis_out's input is a Schmitt trigger again, and output_ripple is new. The whole configuration run on that circuit (`signoff run signoff/ramis.toml -j 2` at commit 1210ed4, 91 runs in 97.5 CPU minutes) ends SIGNOFF OPEN with only model_agreement open, and no run stopped. There wakeup_time is 18.24 us at ss_cold (17.23 us with the single-level inverter), fast_detection 2.09 us at worst (tt) and 1.77 us at ss_cold (1.64 us before), supply_current_pd 52.69 nA, and comparator_stability and output_ripple 0 extra edges at every corner.
 
 The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is at most 3409 ppm/V on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The supply then climbs at the triangle's slope, and every release on the climb came within 0.1 mV of that threshold. These decks were reworked after the CI run above, and their figures come from signoff sim runs of each deck at its corners (extracted core). The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp). hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The supply then climbs at the triangle's slope, and every release on the climb came within 0.1 mV of that threshold. These decks were reworked after the CI run above, and their figures come from signoff sim runs of each deck at its corners (extracted core). The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
 
 Over 0 to 70 C the threshold moves by 12 mV at most at each corner (ss_cold, the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
@@ -89,7 +92,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
 | ramis_div | npn13G2 leg of 30 rhigh units beside a plain leg of 91 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
-| ramis_out | input inverter, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
+| ramis_out | Schmitt input, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
 The whole macro draws 238 nA at tt when active and 52.7 nA in power-down (idd bench, the run above). The reference alone draws 14.3 nA at tt (ref_start bench).
 

@@ -94,6 +94,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Case: tests/cases/timestep_trip_tt70.sp restarts the run from its node voltages at 2.50 ms and stops after 20.6 us, in under 2 s.
 - Found later: a PSP103 build (openvaf-r, from the kit's Verilog-A) that prints any NaN or infinite current or charge prints none in the case deck. The same build printing terminal voltages above 3 V shows the Newton iterate itself going astray. The first failing iterate puts okraw and sx, the Schmitt nodes, at about 125 V, and the comparator output near 1500 V, before anything is NaN. PSP103 as compiled for ngspice has no voltage limiting, unlike ngspice's own MOS models, so a Newton step taken from a long time step across a regenerating node can land tens of volts away. ngspice then retries the shorter step from that last iterate, because an OSDI device reads its voltages from the previous iterate and has no predictor, and the junction currents at such voltages end in NaN.
 - Fix: two parts. The Schmitt trigger loses its feedback pair, so the only regenerating loop left is the divider's hysteresis tap, which passes through the slow comparator (the tap already gives 31 to 38 mV of hysteresis). Every whole-circuit deck takes internal steps of 0.5 us at most, so the first step over an event is short. The four runs of the whole configuration that still stopped with the Schmitt pair gone (powerup_10ms and powerup_mid at ss_cold, function at tt, cmp_stability at ss_cold) were rerun from their decks with half and a quarter of the old maximum step. Each of the first three finished both times, in about the same time as the stopped run. In the whole run of the configuration that followed, with every later change of the circuit, one run stopped: cmp_stability at ff_hot, 28 us into its power-up ramp. That deck runs at reltol 1e-4 to stay within minutes, and at 1e-6 its ss_cold run did not end within 29 minutes, so comparator_stability stays pending.
+- Later: the pair is back, sized afresh, and with the 0.5 us cap no run of the whole configuration stopped (entry on the single-level input after the comparator).
 
 ## Comparator drags vref at release after power-down
 
@@ -176,3 +177,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Fix: as in the dip bench, each dip now comes back to 20 mV below the rising threshold that the deck measures and rests there, and the rows count releases from the recovery to the end of each rest. The supply then climbs at the triangle's slope, and the release on the climb is printed against the threshold. At ss_cold the ready timer ends 0.23 ms into the rest after the 100 us recoveries and 0.09 ms into it after the 1 ms ones, and with the rest 20 mV above the threshold reset released about 40 us after that (scratch copies of the 0.15 V deck). The rests are 0.5 and 0.25 ms, about twice the restart.
 - Cost: the dips are 0.1 ms apart at vdd instead of 2 ms, because rcap and vref have settled by then at ss_cold. mem then starts each dip near 1.01 V instead of 1.08 V, and kill still reaches 0.87 to 0.89 V at ss_cold and 0.59 to 0.62 V at tt and 70 C and empties hsense and both timers in every dip. A run takes about 45 000 time points against 60 000 for the old deck, but most of its time goes to the four falls through the falling threshold, the restarts, the releases and the triangle, which both decks share. Run side by side on the same circuit, deep_dip_300 took 208 s at ss_cold and 168 s at tt and 70 C against 237 and 181 s for the old deck, and the six runs took 16.5 CPU minutes in all, at a load average of 5 to 8 on the 8 cores.
 - Result: 0 releases in every rest of the three decks at ss_cold and at tt and 70 C, and every release on the climb within 0.1 mV of the threshold (signoff sim, extracted core).
+
+## Single-level input after the comparator
+
+- Seen in: the third design review (R21 and R24). The specification asks for a Schmitt output stage, and a cmp trace that lingers 40 us at half the supply with ±0.12 vdd of 125 kHz ripple switches a single-level input on every ripple crossing, while the stability figure counted only cmp, inside a 0.3/0.7 band, and saw nothing.
+- Measurement: cmp_stability now also saves okraw and rst_n and counts their edges at vdd/2, and extra_edges is the largest excess over the crossings of the three. Any of them with fewer edges than crossings fails the run. At tt, ss_cold and ff_hot each of the three makes exactly 2 edges (signoff run, schematic of ramis_out, extracted core).
+- Case of the old circuit: on the new rippled triangle (output_ripple, 30 mV peak to peak of 200 kHz on a 0.2 V/ms triangle) the single-level inverter gave one assert and one release at tt and ss_cold (signoff sim), because the divider's tap switches with okraw and keeps the whole loop regenerative.
+- Check of the step cap first: tests/cases/timestep_trip_tt70.sp, the case of the old Schmitt trigger that stops after 20.6 us with its own 2 us step cap, runs its whole 0.2 ms with the 0.5 us cap (17 s).
+- Attempt 1: the old feedback pair back on stacks of 0.15u/4u PMOS and 0.15u/12u NMOS, with feedback of 0.15u/2u (PMOS) and 0.15u/1u (NMOS), for levels of 0.70 to 0.74 and 0.26 to 0.30 of vdd above 1 V. trip at tt, ss_cold, ff_hot and tt at 70 C, and function, detect, wakeup, cmp_stability and ripple at the three corners all finished with their rows met (19 runs, signoff sim). But wakeup_time at ss_cold rose from 17.23 to 18.98 us and fast_detection from 1.64 to 1.92 us. The 4.8 um2 of stack gate on cmp slowed the comparator's output (0.35 vdd came 0.28 us later), and cmp then had to climb to about 0.72 vdd. Not kept.
+- Attempt 2, kept: stacks of 0.15u/2u PMOS and 0.15u/6u NMOS, 2.4 um2 of gate on cmp, and 0.15u/1u feedback on both sides. On the cell alone with cmp ramped over 1 ms each way (scratch deck, bias from a 10 nA PMOS diode) the levels are 770 to 772 and 318 to 322 mV at ss and 1.14 V, 831 to 832 and 343 to 348 mV at tt and 1.2 V, and 890 to 893 and 373 to 381 mV at ff and 1.26 V, over 0 to 70 C, and 0.57 to 0.62 and 0.26 to 0.28 of vdd at 0.6 V. With cmp at half the supply the feedback path draws 0.38 to 1.21 uA above 1 V and 14 to 172 nA at 0.6 V, and nothing with cmp at either rail. The whole configuration (signoff run, 91 runs, 30 mismatch samples of trip included) ends SIGNOFF OPEN with only model_agreement open and no run stopped, in 97.5 CPU minutes. wakeup_time at ss_cold is 18.24 us against 17.23 us without the pair, and fast_detection 1.77 us against 1.64 us (worst 2.09 us, at tt). The supply current at tt is 239.4 nA active and 52.69 nA in power-down, as before. cmp_alone, loaded by the new stage, gives 0 extra edges at the three corners with Gear order 2.
+- Hazard left: the stage alone, with an ideal ramp on cmp over the three process corners and ss and ff at the other temperature end, 0.6 to 1.26 V and sixteen ramp times from 10 us to 1 ms (320 runs a variant), still stopped 1 run with the kept sizes and 2 with those of attempt 1 with "timestep too small" at sp as cmp passed a level on a long step. The pair of the first circuit stopped 4 of 120 such runs, and 10 fF on sp and sn did not remove the stops (1 of 320). With cmp driven by a copy of the comparator's second stage none of 320 runs stopped, because cmp speeds up through the levels and the steps there are short. The whole-circuit decks drive the stage from the comparator.
