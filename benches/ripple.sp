@@ -5,9 +5,11 @@ RAMIS reset on a rippled supply, 0.2 V/ms through both thresholds
 
 * STIMULUS
 * A 100 us power-up, then vdd until the ready timer has released reset at ss_cold and 0 C (0.22 ms).
-* The supply then falls in 20 us to v_slow, 60 mV above the highest falling threshold, and runs at
-* 0.2 V/ms down to v_low, at 1 V/ms back up to v_climb, below the lowest rising threshold, and at
-* 0.2 V/ms up to v_slow. The 30 mV peak to peak of 200 kHz ripple runs from t_ready on.
+* The supply then falls in 20 us to v_slow, 60 mV above the highest falling threshold of the
+* mismatch samples (1.011 V), and runs at 0.2 V/ms down to v_low, at 1 V/ms back up to v_climb,
+* below the lowest rising threshold of the corners (1.029 V) by more than the ripple, and at
+* 0.2 V/ms up to v_slow, above the highest (1.047 V). The 30 mV peak to peak of 200 kHz ripple
+* runs from t_ready on.
 .param t_ramp=100u t_ready=0.3m t_fast=20u t_hold=50u rate=200 fast=1000
 .param v_slow=1.07 v_low=0.95 v_climb=1.0 ripple=15m f_ripple=200k
 .param t_slow={t_ready + t_fast}

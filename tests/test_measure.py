@@ -651,11 +651,10 @@ def test_ripple_clean_and_chattering_reset(tmp_path):
     rst_n = comparator_reset(vdd, 1.0, 1.04)
     write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
     assert measure.measure("ripple", tmp_path) == {"edges": 2, "extra_edges": 0}
+    # at one level each leg spends 150 us, 30 ripple periods, within 15 mV of it, two edges a period
     rst_n = comparator_reset(vdd, 1.0, 1.0)
     write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, events)
-    figures = measure.measure("ripple", tmp_path)
-    assert figures["extra_edges"] == figures["edges"] - 2
-    assert figures["extra_edges"] >= 4
+    assert measure.measure("ripple", tmp_path) == {"edges": 120, "extra_edges": 118}
 
 
 def test_ripple_known_glitches(tmp_path):
