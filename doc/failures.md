@@ -95,6 +95,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Case: tests/cases/timestep_trip_tt70.sp restarts the run from its node voltages at 2.50 ms and stops after 20.6 us, in under 2 s.
 - Found later: a PSP103 build (openvaf-r, from the kit's Verilog-A) that prints any NaN or infinite current or charge prints none in the case deck. The same build printing terminal voltages above 3 V shows the Newton iterate itself going astray. The first failing iterate puts okraw and sx, the Schmitt nodes, at about 125 V, and the comparator output near 1500 V, before anything is NaN. PSP103 as compiled for ngspice has no voltage limiting, unlike ngspice's own MOS models, so a Newton step taken from a long time step across a regenerating node can land tens of volts away. ngspice then retries the shorter step from that last iterate, because an OSDI device reads its voltages from the previous iterate and has no predictor, and the junction currents at such voltages end in NaN.
 - Fix: two parts. The Schmitt trigger loses its feedback pair, so the only regenerating loop left is the divider's hysteresis tap, which passes through the slow comparator (the tap already gives 31 to 38 mV of hysteresis). Every whole-circuit deck takes internal steps of 0.5 us at most, so the first step over an event is short. The four runs of the whole configuration that still stopped with the Schmitt pair gone (powerup_10ms and powerup_mid at ss_cold, function at tt, cmp_stability at ss_cold) were rerun from their decks with half and a quarter of the old maximum step. Each of the first three finished both times, in about the same time as the stopped run. In the whole run of the configuration that followed, with every later change of the circuit, one run stopped: cmp_stability at ff_hot, 28 us into its power-up ramp. That deck runs at reltol 1e-4 to stay within minutes, and at 1e-6 its ss_cold run did not end within 29 minutes, so comparator_stability stays pending.
+- Later: the pair is back, sized afresh, and with the 0.5 us cap no run of the whole configuration stopped (entry on the single-level input after the comparator).
 
 ## Comparator drags vref at release after power-down
 
@@ -198,3 +199,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: the wakeup bench at ss_cold, reset valid 17.2 us after pd release, of which the comparator's decision took 6.6 us and the timer, counted from that decision, 10.6 us, against an aim of 14 us.
 - Tried: xwcap at 69 fF (6.8 um square) in place of 108 fF gave 14.27 us at ss_cold and 9.34 us at tt. The timer shrank only to 0.72 of its length, because the two 0.15u/10u gates of the detecting inverter add about 20 fF to wcap.
 - Fix: 63 fF (6.5 um square). Wake-up is 13.81 us at ss_cold (decision 6.83 us, timer 7.00 us), 9.06 us at tt and 5.63 us at ff_hot, with no wrong release at 0.9 V or 20 mV below the falling threshold (signoff sim, schematic). The timer is also the last delay before each release, so the margins that rest on it shrink: powerup_10ms at ff_hot is +0.79 mV against +0.88 mV, and deep_dip_450 at tt and 70 C +4.09 mV.
+
+## Single-level input after the comparator
+
+- Seen in: the third design review (R21 and R24). The specification asks for a Schmitt output stage, and a cmp trace that lingers 40 us at half the supply with ±0.12 vdd of 125 kHz ripple switches a single-level input on every ripple crossing, while the stability figure counted only cmp, inside a 0.3/0.7 band, and saw nothing.
+- Measurement: cmp_stability now also saves okraw and rst_n and counts their edges at vdd/2, and extra_edges is the largest excess over the crossings of the three. Any of them with fewer edges than crossings fails the run. At tt, ss_cold and ff_hot each of the three makes exactly 2 edges (signoff run, schematic of ramis_out, extracted core).
+- Case of the old circuit: on the new rippled triangle (output_ripple, 30 mV peak to peak of 200 kHz on a 0.2 V/ms triangle) the single-level inverter gave one assert and one release at tt and ss_cold (signoff sim), because the divider's tap switches with okraw and keeps the whole loop regenerative.
+- Check of the step cap first: tests/cases/timestep_trip_tt70.sp, the case of the old Schmitt trigger that stops after 20.6 us with its own 2 us step cap, runs its whole 0.2 ms with the 0.5 us cap (17 s).
+- Attempt 1: the old feedback pair back on stacks of 0.15u/4u PMOS and 0.15u/12u NMOS, with feedback of 0.15u/2u (PMOS) and 0.15u/1u (NMOS), for levels of 0.70 to 0.74 and 0.26 to 0.30 of vdd above 1 V. trip at tt, ss_cold, ff_hot and tt at 70 C, and function, detect, wakeup, cmp_stability and ripple at the three corners all finished with their rows met (19 runs, signoff sim). But wakeup_time at ss_cold rose from 17.23 to 18.98 us and fast_detection from 1.64 to 1.92 us. The 4.8 um2 of stack gate on cmp slowed the comparator's output (0.35 vdd came 0.28 us later), and cmp then had to climb to about 0.72 vdd. Not kept.
+- Attempt 2, kept: stacks of 0.15u/2u PMOS and 0.15u/6u NMOS, 2.4 um2 of gate on cmp, and 0.15u/1u feedback on both sides. On the cell alone with cmp ramped over 1 ms each way (scratch deck, bias from a 10 nA PMOS diode) the levels are 770 to 772 and 318 to 322 mV at ss and 1.14 V, 831 to 832 and 343 to 348 mV at tt and 1.2 V, and 890 to 893 and 373 to 381 mV at ff and 1.26 V, over 0 to 70 C, and 0.57 to 0.62 and 0.26 to 0.28 of vdd at 0.6 V. With cmp at half the supply the feedback path draws 0.38 to 1.21 uA above 1 V and 14 to 172 nA at 0.6 V, and nothing with cmp at either rail. The whole configuration (signoff run, 91 runs, 30 mismatch samples of trip included) ends SIGNOFF OPEN with only model_agreement open and no run stopped, in 97.5 CPU minutes. wakeup_time at ss_cold is 18.24 us against 17.23 us without the pair, and fast_detection 1.77 us against 1.64 us (worst 2.09 us, at tt). The supply current at tt is 239.4 nA active and 52.69 nA in power-down, as before. cmp_alone, loaded by the new stage, gives 0 extra edges at the three corners with Gear order 2.
+- Hazard left: the stage alone, with an ideal ramp on cmp over the three process corners and ss and ff at the other temperature end, 0.6 to 1.26 V and sixteen ramp times from 10 us to 1 ms (320 runs a variant), still stopped 1 run with the kept sizes and 2 with those of attempt 1 with "timestep too small" at sp as cmp passed a level on a long step. The pair of the first circuit stopped 4 of 120 such runs, and 10 fF on sp and sn did not remove the stops (1 of 320). With cmp driven by a copy of the comparator's second stage none of 320 runs stopped, because cmp speeds up through the levels and the steps there are short. The whole-circuit decks drive the stage from the comparator.
