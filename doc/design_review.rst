@@ -140,8 +140,8 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
      - moderate
      - ref_line and ref_start load vref with ramis_cmp, biased by ramis_bias and fed by ramis_div, as in
-       the macro. Line sensitivity is 2836 to 7834 ppm/V and the start-up 74.9 us at ss_cold (signoff
-       sim, extracted core). The configuration of the drawn reference alone can judge only benches
+       the macro. Line sensitivity is RL_RANGE ppm/V and the start-up RS_SS us at ss_cold (CI run of
+       the commit that this file describes, extracted core). The configuration of the drawn reference alone can judge only benches
        whose cells all have a layout, so its line_sensitivity_extracted keeps the stand-in gate until
        the bias and divider are drawn as well.
      - line_sensitivity, reference_startup, reference-load pending
@@ -207,6 +207,27 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        excess of the three over the crossings. Any of them with fewer edges than crossings fails the
        run. A test builds the lingering case and expects 12 extra edges on okraw.
      - comparator_stability, ``tests/test_measure.py``
+   * - R22
+     - okraw rising to rst_n released takes 4.5 us at tt and 70 C and 9.7 us at ss_cold, so on the
+       1 ms recoveries of the deep-dip decks that delay alone is about the margin they print, and a
+       comparator that decided at the falling threshold after a short recovery would still pass.
+     - moderate
+     - Each deep dip comes back to 20 mV below the rising threshold that its deck measures and rests
+       there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the
+       slowest restart of the timers at ss_cold. The rows count releases up to the end of each rest,
+       and the release on the climb after it is printed against the same threshold.
+     - deep_dip rows, ``tests/test_measure.py``
+   * - R23
+     - The sign-off took 69 minutes on 8 cores and about 480 CPU minutes, past CI's limit of
+       2 hours on a 2-core machine.
+     - serious
+     - The whole-circuit runs use ``reltol=1e-5`` with the 0.5 us step cap, the divider's legs are
+       written as 19 rhigh pieces in place of 136 units, and the extracted reference keeps its long
+       repeated instances once each with the kit's multiplier. The threshold triangles, power-up,
+       detect, cs_drag, function and deep-dip decks simulate only what decides their figures. Each
+       trial and its figures are in ``doc/failures.md``, and the README gives the CI time and a table
+       of runs and minutes for each bench.
+     - CI time and CPU time in the README
    * - R24
      - The Schmitt output stage of the specification had lost its feedback pair, whose regeneration had
        stopped runs, and the 0.5 us step cap had never been run with the pair in place.

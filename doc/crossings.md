@@ -12,18 +12,18 @@ The sign-off corners pair slow process with cold and low supply, and fast proces
 
 ## Results
 
-From `make crossings` on the schematic (no layout extracted), with the bias pair at 4u/4u, but before the larger reference pair, the comparator's own hysteresis and the deep-dip detector change. The crossings have not been run again since.
+From `make crossings` on the final circuit of this revision (the larger reference pair with M5, the comparator's own hysteresis, the deep-dip detector, the Schmitt input and the hold without crowbar current), on the schematic with no layout extracted, at `reltol=1e-5`.
 
 | Bench | Figure | tt | ss_cold_high | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Limit |
 |---|---|---|---|---|---|---|---|
-| ref_line | ls_ppm_per_v | 5053 | 4909 | 8270 | 4984 | 8263 | at most 10000 |
-| ref_start | settle_us | 10.5 | 69.1 | 1.86 | 72.3 | 1.91 | at most 200 |
+| ref_line | ls_ppm_per_v | 2499 | 1421 | 3435 | 1512 | 3435 | at most 10000 |
+| ref_start | settle_us | 17.2 | 111.2 | 2.11 | 111.8 | 2.12 | at most 200 |
 | bias_start | settle_us | 1.67 | 2.99 | 0.84 | 1.70 | 1.45 | at most 10 |
-| div_dc | falling_v | 1.007 | 0.999 | 1.021 | 0.999 | 1.021 | 0.93 to 1.07 |
-| trip | falling_v | 1.005 | 0.996 | 1.023 | 0.996 | 1.025 | 0.93 to 1.07 |
-| trip | hysteresis_mv | 34.2 | 32.9 | 37.7 | 32.0 | 38.5 | 20 to 50 |
+| div_dc | falling_v | 0.999 | 0.992 | 0.987 | 0.992 | 0.987 | 0.93 to 1.07 |
+| trip | falling_v | 0.997 | 0.989 | 0.991 | 0.989 | 0.994 | 0.93 to 1.07 |
+| trip | hysteresis_mv | 41.6 | 39.4 | 43.9 | 38.7 | 43.5 | 20 to 50 |
 
-Every row is met at every crossing.
+Every row is met at every crossing. The figures of the first run, before the larger reference pair, are in the section below where they matter.
 
 ## What the crossings found
 
