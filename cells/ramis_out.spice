@@ -15,11 +15,14 @@ xhsink hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5
 * 0.15u/10u: two in series
 xhw1 vdd hd2 hw1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhw2 hw1 hd2 holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* The strong pull-up is on while rcap is low, from the hold until the ready timer ends, so holdx
-* follows a fast edge. It sets the release, at 0.73 to 0.96 V on 10 us to 10 ms ramps over the
-* corners and 0 to 70 C (hold_release bench).
-* 0.15u/0.5u: enable
-xhe vdd rcap hs1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The strong pull-up is on while the wake-up timer is held or running and pd is low, so holdx
+* follows a fast edge from the first tenths of a volt, and is off at rest and in power-down. It
+* sets the release, at 0.73 to 0.96 V on 10 us to 10 ms ramps over the corners and 0 to 70 C
+* (hold_release bench). Enabled by the ready timer instead, it let holdx lie low up to 0.48 V at ss
+* and 70 C and then switched in one regenerative step through the ready timer's reset.
+* 0.15u/0.5u: enable, by pd and by the wake-up timer
+xhe1 vdd pd hs0 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhe2 hs0 wdone hs1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15u/10u: two in series, about 90 nA at tt while enabled
 xhl1 hs1 vss hs2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhl2 hs2 vss hs3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

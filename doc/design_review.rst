@@ -133,7 +133,7 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - The first hold inverter draws about 19 nA of crowbar current while its input rests mid-supply.
      - moderate
      - The pull-up that stays on at rest is gated from hd2, two diode drops below vdd, and a strong one
-       is enabled only from the hold until the ready timer ends. The hold draws 3.3 nA at tt, and the
+       is enabled only while pd is low and the wake-up timer is held or running. The hold draws 3.3 nA at tt, and the
        power-down current is 33.9 nA (idd, signoff sim).
      - supply_current_pd
    * - R15
@@ -243,6 +243,6 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        slower sense node or a faster ramp would let the hold rather than the comparator set the release.
      - moderate
      - The strong pull-up above sets the release, and the capacitors that lag the sense node are
-       smaller. On ramps of 10 us to 10 ms the hold lets go at 0.73 to 0.96 V, at least 39.8 mV below
+       smaller. On ramps of 10 us to 10 ms the hold lets go at 0.73 to 0.96 V, at least 41.0 mV below
        the falling threshold at ss_cold, ss at 70 C, tt, tt at 70 C and ff_hot (signoff sim).
      - hold_release_margin

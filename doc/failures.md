@@ -189,6 +189,13 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Fix: the weak pull-up gated from hd2 stays on, and a strong one (0.15u/1u from hsense behind 20 um of always-on PMOS, about 90 nA at tt) is enabled while rcap is low, that is from the hold until the ready timer has run. The strong pull-up sets the release and lets holdx follow a fast edge without a large xhup, so xhcap and xhup shrink to 3.4 and 9.4 fF. The diodes are 1u/2u and the sink 2.3u/1u. The margin is now +42.3 mV at ss_cold (0.9445 V, 100 us ramp), +39.8 mV at ss and 70 C (0.9597 V, 10 us ramp), +105.0 mV at tt, +123.8 mV at tt and 70 C and +208.4 mV at ff_hot, and the release lies within 0.73 to 0.96 V over the four ramps at those five conditions (signoff sim, schematic). On a 1 us power-up edge the hold is asserted at 0.6 V at ss_cold, tt, ff_hot and ff at 0 C and lets go at 0.84 to 1.07 V, with rst_n low until the timers end (scratch runs of the whole circuit). function has no error at tt, ss_cold and ff_hot at their own temperatures and at 70 C, powerup_100us is met by 51.7 to 82.7 mV and powerup_10ms by 0.88 to 1.96 mV at the three corners.
 - Hazard: with only the weak pull-up left, the hold asserts again at 0.58 to 0.66 V on a falling supply (the hold alone, DC), where it used to at 0.70 to 0.92 V. It then resets rcap, which enables the strong pull-up again, so the next release comes at the strong pull-up's level. The strong pull-up only adds to the weak one, so the release can never lie below the assert level.
 
+## Hold's enable stopped a run at ss and 70 C
+
+- Seen in: the CI run of commit 305cd21 (clean clone, `bash .ci/run`), whose only failure was hold_release_margin at ss_cold and 70 C: the 1 ms ramp stopped with "timestep too small" at 0.42 ms, at 0.479 V, on the npn13G2 of the divider. A scratch copy of that run with more nodes saved showed holdx at 0.15 V and hold low up to 0.47 V, rcap charged to 0.20 V by the mirror's leakage at 70 C, and hold then switching in one step of about 1 us as it reset rcap, which turned the strong pull-up on harder.
+- Cause: the strong pull-up was enabled by rcap low. At 70 C the ready timer's mirror charges rcap with the supply while the hold is not yet asserted, so the enable was only half on below 0.5 V, and hold, rcap and the pull-up closed a regenerative loop that switched at once.
+- Fix: the strong pull-up is enabled by pd low and wdone low (xhe1 and xhe2 in series, 0.15u/0.5u each). wdone is low from the start of every power-up, while the hold or the comparator holds the wake-up timer and until it has run, so the pull-up is on from the first tenths of a volt and off at rest and in power-down. hold_release now finishes at ss and 70 C with +41.0 mV (0.9583 V, 10 us ramp), and gives +43.5 mV at ss_cold, +106.3 mV at tt, +124.9 mV at tt and 70 C and +209.5 mV at ff_hot; the releases lie within 0.730 to 0.958 V over the four ramps at those five conditions. function (tt, ss_cold, ff_hot, each also at 70 C), dip, wakeup, plateau and deep_dip_150 at ss_cold, idd at tt, cs_drag at ss_cold and both power-up rows at ff_hot finished with their rows met and their figures as before to the last digit printed (signoff sim, extracted core).
+- Hazard: below the falling threshold the comparator holds the wake-up timer, so the strong pull-up is on and the hold asserts again at the strong pull-up's level, 0.805 V at ss_cold on a 0.1 V/ms fall, where the weak pull-up alone asserted it at 0.58 to 0.66 V (a scratch copy of the cs_drag run with hold saved; it let go at 0.824 V on the way back up). A dip below that level restarts the ready timer. The function deck's dip to 0.9 V does not assert it at any of the three corners (hold below 0.005 vdd).
+
 ## Power-down current of the hold
 
 - Seen in: the idd bench, 52.7 nA in power-down at tt, 31 nA of it in ramis_out, mostly the crowbar of the first hold inverter while hsense rests at 0.54 V (about 19 nA), against an aim of 42 nA.
