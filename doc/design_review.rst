@@ -140,8 +140,8 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - ref_line and ref_start load vref with a PMOS stand-in, not with ramis_cmp.
      - moderate
      - ref_line and ref_start load vref with ramis_cmp, biased by ramis_bias and fed by ramis_div, as in
-       the macro. Line sensitivity is RL_RANGE ppm/V and the start-up RS_SS us at ss_cold (CI run of
-       the commit that this file describes, extracted core). The configuration of the drawn reference alone can judge only benches
+       the macro. Line sensitivity is 1184 to 3296 ppm/V and the start-up 136.4 us at ss_cold (CI run of
+       commit ba7c7fa, extracted core). The configuration of the drawn reference alone can judge only benches
        whose cells all have a layout, so its line_sensitivity_extracted keeps the stand-in gate until
        the bias and divider are drawn as well.
      - line_sensitivity, reference_startup, reference-load pending
@@ -226,7 +226,8 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        repeated instances once each with the kit's multiplier. The threshold triangles, power-up,
        detect, cs_drag, function and deep-dip decks simulate only what decides their figures. Each
        trial and its figures are in ``doc/failures.md``, and the README gives the CI time and a table
-       of runs and minutes for each bench.
+       of runs and minutes for each bench. CI of commit ba7c7fa took 840 s on 8 cores and 86.7 CPU
+       minutes.
      - CI time and CPU time in the README
    * - R24
      - The Schmitt output stage of the specification had lost its feedback pair, whose regeneration had

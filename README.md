@@ -23,28 +23,28 @@ Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rh
 
 ## Results
 
-The figures below come from the CI run of commit 6b1a893 (a clean clone, `bash .ci/run` with an empty HOME), whose `signoff run signoff/ramis.toml` took 62 minutes on 8 cores. The commits after it change documents only. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from the CI run of commit ba7c7fa (a clean clone, `bash .ci/run` with an empty HOME), which took 840 s on 8 cores and 86.7 minutes of CPU (5165 s user, 38 s system), of which `signoff run signoff/ramis.toml` took 711 s. One other single-thread simulation ran on the machine beside it. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
 | falling_threshold | 0.988 to 1.000 V | ss_cold 0 C, ss_cold 70 C | 0.93 to 1.07 V | met |
-| falling_threshold_mismatch | 0.977 to 1.009 V, σ 8.5 mV | 30 samples | 0.93 to 1.07 V | met |
-| hysteresis | 40.1 to 46.1 mV | ff_hot 0 C, ss_cold 70 C | 20 to 50 mV | met |
-| hysteresis_mismatch | 41.2 to 43.6 mV | 30 samples | 20 to 50 mV | met |
-| powerup_100us | +51.9 mV | ff_hot | at least 0 | met |
-| powerup_10ms | +0.89 mV | ff_hot | at least 0 | met |
+| falling_threshold_mismatch | 0.973 to 1.011 V, σ 8.8 mV | 30 samples | 0.93 to 1.07 V | met |
+| hysteresis | 40.4 to 46.3 mV | ff_hot 0 C, ss_cold 70 C | 20 to 50 mV | met |
+| hysteresis_mismatch | 40.5 to 44.0 mV | 30 samples | 20 to 50 mV | met |
+| powerup_100us | +46.6 mV | ff_hot | at least 0 | met |
+| powerup_10ms | +1.09 mV | ff_hot | at least 0 | met |
 | line_sensitivity | 3296 ppm/V | ff_hot | at most 10000 ppm/V | met |
-| line_sensitivity_typical (goal) | 2246 ppm/V | tt | at most 2000 ppm/V | missed, stretch |
-| fast_detection | 2.25 us | tt | at most 10 us | met |
-| wakeup_time | 17.4 us | ss_cold | at most 20 us | met |
+| line_sensitivity_typical (goal) | 2247 ppm/V | tt | at most 2000 ppm/V | missed, stretch |
+| fast_detection | 2.24 us | tt | at most 10 us | met |
+| wakeup_time | 14.8 us | ss_cold | at most 20 us | met |
 | wakeup_held | 0 releases | every corner | 0 | met |
-| supply_current_active | 238 nA | tt | at most 450 nA | met |
-| supply_current_pd | 52.7 nA | tt | at most 60 nA | met |
+| supply_current_active | 221 nA | tt | at most 450 nA | met |
+| supply_current_pd | 33.9 nA | tt | at most 60 nA | met |
 | function_typical | 0 errors | tt | 0 | met |
 | function_corners | 0 errors | every corner | 0 | met |
 | comparator_stability | 0 extra edges | every corner | 0 | met |
 | bias_startup | 3.17 us | ss_cold | at most 10 us | met |
-| reference_startup | 136.5 us | ss_cold | at most 200 us | met |
+| reference_startup | 136.4 us | ss_cold | at most 200 us | met |
 | model_agreement | not built | | at most 5 mV | pending |
 | false_trip (goal) | not built | | below 1e-6 | stretch |
 
@@ -55,23 +55,52 @@ Rows of our own:
 | function_hot_dip | 0 errors | tt, 70 C | 0 | met |
 | bias_startup_high_supply | 2.99 us | ss_cold at 1.26 V | at most 10 us | met |
 | dip_recovery | 0 releases | every corner | 0 | met |
-| hysteresis_after_deep_triangle | 40.8 to 44.4 mV | ss_cold, ff_hot | 20 to 50 mV | met |
+| hysteresis_after_deep_triangle | 40.9 to 44.7 mV | ss_cold, ff_hot | 20 to 50 mV | met |
 | powerup_between_thresholds | 0 releases | every corner | 0 | met |
 | deep_dip_150_cold, _300_cold, _450_cold | 0 releases | ss_cold | 0 | met |
 | deep_dip_150_hot, _300_hot, _450_hot | 0 releases | tt, 70 C | 0 | met |
 | plateau_below_falling | 0 releases | every corner | 0 | met |
 | plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
+| hold_release_margin | 41.0 mV | ss_cold at 70 C | at least 20 mV | met |
 | output_ripple | 0 extra edges | every corner | 0 | met |
 
-ramis_out's input is a Schmitt trigger again, and output_ripple is new. The whole configuration run on that circuit (`signoff run signoff/ramis.toml -j 2` at commit 1210ed4, 91 runs in 97.5 CPU minutes) ends SIGNOFF OPEN with only model_agreement open, and no run stopped. There wakeup_time is 18.24 us at ss_cold (17.23 us with the single-level inverter), fast_detection 2.09 us at worst (tt) and 1.77 us at ss_cold (1.64 us before), supply_current_pd 52.69 nA, and comparator_stability and output_ripple 0 extra edges at every corner.
+The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is met on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
 
-The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is at most 3409 ppm/V on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V.
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The supply then climbs at the triangle's slope, and every release on the climb came within 0.1 mV of that threshold. These decks were reworked after the CI run above, and their figures come from signoff sim runs of each deck at its corners (extracted core). The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V, and the rising threshold after it moved by less than 0.001 mV at every corner.
-
-Over 0 to 70 C the threshold moves by 12 mV at most at each corner (ss_cold, the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
+Over 0 to 70 C the threshold moves by 12.2 mV at ss_cold, 4.8 mV at tt and 4.2 mV at ff_hot (the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
 ![Thresholds against temperature](doc/vfall_temp.png)
+
+### Sign-off cost
+
+Each bench's runs in `signoff run signoff/ramis.toml` of the CI run above, in minutes of one core from the run folders' times. A bench that is added or grows lands with its line here.
+
+| Bench | Runs | Minutes | Longest run |
+|---|---|---|---|
+| trip | 39 | 23.7 | 0.7 (tt, 70 C) |
+| function | 4 | 8.1 | 2.1 (tt) |
+| cmp_stability | 3 | 6.7 | 2.3 (ff_hot) |
+| deep_dip_150 | 2 | 5.8 | 3.0 (tt, 70 C) |
+| deep_dip_300 | 2 | 5.5 | 2.8 (ss_cold) |
+| deep_dip_450 | 2 | 5.3 | 2.7 (tt, 70 C) |
+| wakeup | 3 | 4.7 | 1.6 (ff_hot) |
+| ripple | 3 | 4.2 | 1.5 (ff_hot) |
+| dip | 3 | 4.0 | 1.4 (ff_hot) |
+| powerup_10ms | 3 | 3.7 | 1.2 (ss_cold) |
+| plateau | 4 | 3.4 | 0.9 (tt, 70 C) |
+| hold_release | 2 | 3.1 | 1.7 (ss_cold, 70 C) |
+| cs_drag | 3 | 3.1 | 1.1 (ff_hot) |
+| powerup_mid | 3 | 2.6 | 0.9 (ss_cold) |
+| powerup_100us | 3 | 1.3 | 0.5 (ff_hot) |
+| ref_start | 3 | 1.2 | 0.4 (ss_cold) |
+| detect | 3 | 1.0 | 0.4 (ss_cold) |
+| idd | 1 | 0.6 | 0.6 (tt) |
+| bias_start | 4 | 0.3 | 0.1 (ss_cold, 1.26 V) |
+| ref_line | 3 | 0.0 | 0.0 |
+| all | 93 | 88.5 | |
+
+The fault run (the bias fault, function_typical at tt) took 42 s more, and the two drawn-block configurations about 1 minute together.
 
 ## Ports
 
@@ -94,7 +123,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | Schmitt input, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 
-The whole macro draws 238 nA at tt when active and 52.7 nA in power-down (idd bench, the run above). The reference alone draws 14.3 nA at tt (ref_start bench).
+The whole macro draws 221 nA at tt when active and 33.9 nA in power-down (idd bench, the run above). The reference alone draws 14.3 nA at tt (ref_start bench).
 
 The reference is described in `doc/reference.md`, with the device sweep that chose M1 and M2. The design review of the plan is `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
 
@@ -131,7 +160,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes over an hour, most of it the whole-circuit configuration.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
 
 ## Layout of the repository
 
