@@ -5,7 +5,7 @@ CORE := ramis_ref ramis_cmp
 GDS := $(CORE:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots
+.PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots datasheet-plots
 
 # whole circuit at typical
 function: gds build/extracted/ramis_ref.spice
@@ -58,3 +58,17 @@ vth-sweep:
 
 vfall-plot:
 	python3 tools/plot_vfall.py
+
+# datasheet plots from the last make signoff and an idd sweep over the supply. signoff sim holds the
+# tt-only current limits to every corner and exits 1 at ff_hot, so the sweep's status is ignored, and
+# the plot script fails on any run that left no value.
+SIGNOFF_SPEC := build/signoff/ramis/spec
+IDD_SWEEP := build/datasheet/idd
+IDD_SUPPLIES := 1.14,1.17,1.2,1.23,1.26
+MODEL_JSON :=
+
+datasheet-plots: gds build/extracted/ramis_ref.spice
+	@test -f $(SIGNOFF_SPEC)/values.csv || { echo "no $(SIGNOFF_SPEC)/values.csv: run make signoff first"; exit 1; }
+	$(SIM) idd --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(IDD_SUPPLIES) --out $(IDD_SWEEP) || true
+	python3 tools/plot_datasheet.py $(SIGNOFF_SPEC) --idd $(IDD_SWEEP)/spec --supplies $(IDD_SUPPLIES) \
+		$(if $(MODEL_JSON),--model $(MODEL_JSON)) --to doc

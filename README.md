@@ -160,7 +160,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the threshold model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of ba7c7fa and an idd sweep of the same circuit, both on the extracted ramis_ref and ramis_cmp, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
 
 ## Layout of the repository
 
@@ -170,8 +170,8 @@ make check      # the tests, the layout rules, then signoff run on every configu
 | layout/ | the klayout.db scripts of the drawn core, and the PNG writer |
 | benches/ | ngspice decks, one for each figure, `measure.py`, which reads the waveforms that the whole-circuit decks write, and the crossings configuration |
 | signoff/ | `ramis.toml`, `ramis_ref.toml`, `ramis_cmp.toml`, the copies of the locked limits, and the pending list |
-| tools/ | the threshold sweep, the generator of `cells/ramis_div.spice`, the layout rule measurement and the finger grouping of the extracted reference |
-| tests/ | pytest tests of the measurements, the sweep, the rule measurement and the finger grouping, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| tools/ | the threshold sweep, the generator of `cells/ramis_div.spice`, the layout rule measurement, the finger grouping of the extracted reference and the datasheet plots |
+| tests/ | pytest tests of the measurements, the sweep, the rule measurement, the finger grouping and the datasheet plots, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | design notes and plots |
 
 Simulations run with `method=gear maxord=1 reltol=1e-5 cshunt=1e-16 rshunt=1e14`, and every whole-circuit deck takes internal steps of 0.5 us at most. PSP103 as compiled for ngspice has no Newton voltage limiting, so a long first step over a switching event can send the iterate tens of volts astray and stop the run with "timestep too small". `doc/failures.md` records how that was found, and the trials of tolerance and step that set these options. The whole-circuit stability deck runs with backward Euler as well, because the second-order Gear method stopped some of its runs. The comparator alone (`signoff/ramis_cmp.toml`) runs with Gear order 2.
