@@ -379,7 +379,12 @@ def detect(wave, events):
     asserts = edges_between(edges, step, time[-1], rising=False)
     if not asserts:
         raise MeasureError("rst_n never asserts after the supply step")
-    return {"delay_us": 1e6 * (asserts[0] - step)}
+
+    # reference kick, either sign, from the step to the end of the run
+    vref = column(wave, "v(xramis.vref)")
+    after = time >= step
+    kick = np.max(np.abs(vref[after] - interpolate(time, vref, step)))
+    return {"delay_us": 1e6 * (asserts[0] - step), "vref_kick_mv": 1e3 * kick}
 
 
 def wakeup(wave, events, triangle):

@@ -397,12 +397,46 @@ def test_plateau_missing_triangle_fails(tmp_path):
 
 # DETECTION AND WAKE-UP
 
-def test_detect_delay_known_answer(tmp_path):
+def detect_wave(kicks=()):
     time = np.linspace(0, 100e-6, 10001)
     vdd = np.interp(time, [0, 20e-6, 21e-6, 100e-6], [1.2, 1.2, 0.85, 0.85])
     rst_n = np.where(time < 27e-6, vdd, 0.0)
-    write(tmp_path, {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n}, [("t_step", 20e-6)])
-    assert measure.measure("detect", tmp_path)["delay_us"] == pytest.approx(7.0, abs=0.05)
+    vref = np.full_like(time, 0.2)
+    for start, size in kicks:
+        vref += np.interp(time, [start, start + 1e-6, start + 6e-6], [0, size, 0], left=0, right=0)
+    return {"time": time, "v(vdd)": vdd, "v(rst_n)": rst_n, "v(xramis.vref)": vref}
+
+
+def test_detect_delay_known_answer(tmp_path):
+    write(tmp_path, detect_wave(), [("t_step", 20e-6)])
+    figures = measure.measure("detect", tmp_path)
+    assert figures["delay_us"] == pytest.approx(7.0, abs=0.05)
+    assert figures["vref_kick_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_detect_kick_known_answer(tmp_path):
+    write(tmp_path, detect_wave([(22e-6, -0.008)]), [("t_step", 20e-6)])
+    assert measure.measure("detect", tmp_path)["vref_kick_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_detect_kick_takes_the_larger_of_either_sign(tmp_path):
+    write(tmp_path, detect_wave([(22e-6, -0.003), (40e-6, 0.005)]), [("t_step", 20e-6)])
+    assert measure.measure("detect", tmp_path)["vref_kick_mv"] == pytest.approx(5.0, abs=0.01)
+    write(tmp_path, detect_wave([(22e-6, 0.003), (40e-6, -0.005)]), [("t_step", 20e-6)])
+    assert measure.measure("detect", tmp_path)["vref_kick_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_detect_kick_before_the_step_is_not_counted(tmp_path):
+    write(tmp_path, detect_wave([(5e-6, -0.010), (30e-6, -0.002)]), [("t_step", 20e-6)])
+    assert measure.measure("detect", tmp_path)["vref_kick_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_detect_without_vref_fails(tmp_path):
+    wave = detect_wave()
+    del wave["v(xramis.vref)"]
+    write(tmp_path, wave, [("t_step", 20e-6)])
+    with pytest.raises(MeasureError):
+        measure.measure("detect", tmp_path)
 
 
 def wakeup_wave(release_delay, withdraw=False, low_release=False, near_release=False, near=0.980):

@@ -79,6 +79,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried: M4 as 2 x 5u/0.5u, 1 x 4u/1u and 2 x 10u/1u, to cut its drain on vdd. Each leaves M3 at 1 to 8 mV of Vds, the reference current at 4 to 6 nA and the line sensitivity at 65000 ppm/V or more, because M4 must be far wider than M3 in W/L to hold M3 in saturation.
 - State: attempt 2 of the fast_detection row. M4 is unchanged. A shorter M4 with the same total width over length as now (for example 110 um at 0.5 um) would cut the overlap by four, and is the next step.
 - Later: with M5 cascoding M4 (see the reference mismatch entry), the supply edge reaches the pair through M5 onto y. The detect deck of the CI run of commit 6b1a893, rerun with vref saved, shows vref falling by 8.8 mV at ss_cold (3.7 us after the step) and 8.0 mV at tt, against 32 mV before, and fast_detection is 2.25 us at worst.
+- Row: the detect deck's measurement now also gives vref_kick_mv, the largest move of vref from its value at the step to the end of the run, and the row reference_kick holds it to 20 mV. It is 8.80 mV at ss_cold, 8.00 mV at tt and 5.54 mV at ff_hot (signoff sim, extracted core).
 
 ## Hold detector without crowbar current
 
