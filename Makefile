@@ -5,13 +5,22 @@ CORE := ramis_ref ramis_cmp
 GDS := $(CORE:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots
+.PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots model model-corners
 
 # whole circuit at typical
 function: gds build/extracted/ramis_ref.spice
 	$(SIM) trip --corner tt --samples 0
 	$(SIM) function --corner tt --samples 0
 	@grep -h '^# rst_n' build/signoff/ramis.sim.function/spec/function/tt/post.log
+
+# trip-point model against the transistors at typical
+model: gds build/extracted/ramis_ref.spice
+	$(SIM) model --corner tt --samples 0
+
+# the model at the three corners, and the process spread of its falling threshold
+model-corners: gds build/extracted/ramis_ref.spice
+	$(SIM) model --corner tt,ss_cold,ff_hot --samples 0 --out build/model
+	python3 model/ramis_model.py --spread build/model
 
 # each step runs even when an earlier one fails, so the log shows every verdict
 check:

@@ -45,8 +45,10 @@ The figures below come from the CI run of commit 6b1a893 (a clean clone, `bash .
 | comparator_stability | 0 extra edges | every corner | 0 | met |
 | bias_startup | 3.17 us | ss_cold | at most 10 us | met |
 | reference_startup | 136.5 us | ss_cold | at most 200 us | met |
-| model_agreement | not built | | at most 5 mV | pending |
-| false_trip (goal) | not built | | below 1e-6 | stretch |
+| model_agreement | 0.16 mV | tt | at most 5 mV | met |
+| false_trip (goal) | below 1e-300 | tt | below 1e-6 | met, stretch |
+
+The model rows come from `make model` on the present circuit rather than from that CI run. The model bench predicts V_fall from block simulations at the corner and compares it with its own run of the trip deck's circuit, and its false-trip figure is an estimate from `.noise`. `doc/model.md` describes it, with its figures at tt, ss_cold and ff_hot.
 
 Rows of our own:
 
@@ -131,7 +133,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes over an hour, most of it the whole-circuit configuration.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (75 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes over an hour, most of it the whole-circuit configuration.
 
 ## Layout of the repository
 
@@ -141,8 +143,9 @@ make check      # the tests, the layout rules, then signoff run on every configu
 | layout/ | the klayout.db scripts of the drawn core, and the PNG writer |
 | benches/ | ngspice decks, one for each figure, `measure.py`, which reads the waveforms that the whole-circuit decks write, and the crossings configuration |
 | signoff/ | `ramis.toml`, `ramis_ref.toml`, `ramis_cmp.toml`, the copies of the locked limits, and the pending list |
+| model/ | the trip-point model, which simulates the blocks and the trip deck's circuit at a corner (`doc/model.md`) |
 | tools/ | the threshold sweep, the generator of `cells/ramis_div.spice`, the layout rule measurement and the finger grouping of the extracted reference |
-| tests/ | pytest tests of the measurements, the sweep, the rule measurement and the finger grouping, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| tests/ | pytest tests of the measurements, the model, the sweep, the rule measurement and the finger grouping, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | doc/ | design notes and plots |
 
 Simulations run with `method=gear maxord=1 reltol=1e-5 cshunt=1e-16 rshunt=1e14`, and every whole-circuit deck takes internal steps of 0.5 us at most. PSP103 as compiled for ngspice has no Newton voltage limiting, so a long first step over a switching event can send the iterate tens of volts astray and stop the run with "timestep too small". `doc/failures.md` records how that was found, and the trials of tolerance and step that set these options. The whole-circuit stability deck runs with backward Euler as well, because the second-order Gear method stopped some of its runs. The comparator alone (`signoff/ramis_cmp.toml`) runs with Gear order 2.

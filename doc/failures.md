@@ -216,3 +216,9 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Attempt 1: the old feedback pair back on stacks of 0.15u/4u PMOS and 0.15u/12u NMOS, with feedback of 0.15u/2u (PMOS) and 0.15u/1u (NMOS), for levels of 0.70 to 0.74 and 0.26 to 0.30 of vdd above 1 V. trip at tt, ss_cold, ff_hot and tt at 70 C, and function, detect, wakeup, cmp_stability and ripple at the three corners all finished with their rows met (19 runs, signoff sim). But wakeup_time at ss_cold rose from 17.23 to 18.98 us and fast_detection from 1.64 to 1.92 us. The 4.8 um2 of stack gate on cmp slowed the comparator's output (0.35 vdd came 0.28 us later), and cmp then had to climb to about 0.72 vdd. Not kept.
 - Attempt 2, kept: stacks of 0.15u/2u PMOS and 0.15u/6u NMOS, 2.4 um2 of gate on cmp, and 0.15u/1u feedback on both sides. On the cell alone with cmp ramped over 1 ms each way (scratch deck, bias from a 10 nA PMOS diode) the levels are 770 to 772 and 318 to 322 mV at ss and 1.14 V, 831 to 832 and 343 to 348 mV at tt and 1.2 V, and 890 to 893 and 373 to 381 mV at ff and 1.26 V, over 0 to 70 C, and 0.57 to 0.62 and 0.26 to 0.28 of vdd at 0.6 V. With cmp at half the supply the feedback path draws 0.38 to 1.21 uA above 1 V and 14 to 172 nA at 0.6 V, and nothing with cmp at either rail. The whole configuration (signoff run, 91 runs, 30 mismatch samples of trip included) ends SIGNOFF OPEN with only model_agreement open and no run stopped, in 97.5 CPU minutes. wakeup_time at ss_cold is 18.24 us against 17.23 us without the pair, and fast_detection 1.77 us against 1.64 us (worst 2.09 us, at tt). The supply current at tt is 239.4 nA active and 52.69 nA in power-down, as before. cmp_alone, loaded by the new stage, gives 0 extra edges at the three corners with Gear order 2.
 - Hazard left: the stage alone, with an ideal ramp on cmp over the three process corners and ss and ff at the other temperature end, 0.6 to 1.26 V and sixteen ramp times from 10 us to 1 ms (320 runs a variant), still stopped 1 run with the kept sizes and 2 with those of attempt 1 with "timestep too small" at sp as cmp passed a level on a long step. The pair of the first circuit stopped 4 of 120 such runs, and 10 fF on sp and sn did not remove the stops (1 of 320). With cmp driven by a copy of the comparator's second stage none of 320 runs stopped, because cmp speeds up through the levels and the steps there are short. The whole-circuit decks drive the stage from the comparator.
+
+## Comparator noise point on the wrong branch
+
+- Seen in: the model bench at ff_hot, where the `.noise` operating point of the comparator came out with out at 0.011 V, while the DC sweep it was taken from had out at 0.870 V on the high branch.
+- Cause: the comparator's own 2 to 3 mV of input hysteresis makes it bistable inside that band, and the point with the highest gain on the high branch lies inside it. A nodeset of every node from the sweep still let ngspice settle on the low branch at ff_hot, though it held at tt and ss_cold.
+- Fix: out is held at the sweep's level through 1e12 H from a source. At DC this fixes the branch, and from 1 Hz up the inductor is an open circuit, so the noise and gain are those of the free comparator. The model fails if the hold carries more than 1 nA or the gain at 1 Hz is below 100.
