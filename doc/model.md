@@ -62,6 +62,8 @@ The mismatch σ of 8.4 mV at tt agrees with the 8.5 mV of the whole circuit over
 
 The bench takes 75 s wall and 75 s of CPU at tt on one core, about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
 
+The planted fault `tests/faults/tap_leak.patch` adds a 100 MΩ leak from the tap to vss at the top level, which the divider deck does not see. The macro then trips at 1.0066 V at tt against the model's 0.9969 V, and model_agreement fails with 9.7 mV.
+
 ## Limits
 
 - The comparator offset is taken at the corner's temperature only, also for the temperature spread.
