@@ -29,6 +29,7 @@ HOLD_CURRENT = 1e-9  # A in the DC hold on out at the noise point, a tenth of a 
 LEAST_GAIN = 100  # comparator gain at 1 Hz on the high branch
 FALSE_TRIP_FLOOR = 1e-300  # printed in place of a probability that underflows
 BOLTZMANN = 1.380649e-23
+SPARSE_SOLVER = "Using SPARSE 1.3"  # ngspice's log line when KLU is off
 MISMATCH_SECTIONS = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|"
                         r"singular matrix|no convergence|cannot (find|open)|unknown (subckt|model)", re.I)
@@ -71,7 +72,7 @@ class Simulator:
             handle.write("\n".join(lines) + f"\n.option seed={seed}\n")
         return path
 
-    def run(self, name, title, body, outputs, mismatch=False):
+    def run(self, name, title, body, outputs, mismatch=False, log_needs=None):
         header = self.with_mismatch(MISMATCH_SEED) if mismatch else self.header
         deck = os.path.join(self.folder, name + ".sp")
         log = os.path.join(self.folder, name + ".log")
@@ -84,14 +85,14 @@ class Simulator:
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
                                     stderr=subprocess.STDOUT)
-        check_log(log, result.returncode)
+        check_log(log, result.returncode, log_needs)
         missing = [output for output in outputs if not os.path.isfile(os.path.join(self.folder, output))]
         if missing:
             raise ModelError(f"{name}: ngspice wrote no {', '.join(missing)}")
         return [os.path.join(self.folder, output) for output in outputs]
 
 
-def check_log(path, returncode):
+def check_log(path, returncode, needs=None):
     with open(path, errors="replace") as handle:
         text = handle.read()
     for line in text.splitlines():
@@ -99,6 +100,8 @@ def check_log(path, returncode):
             raise ModelError(f"{os.path.basename(path)}: {line.strip()}")
     if returncode:
         raise ModelError(f"{os.path.basename(path)}: ngspice exit status {returncode}")
+    if needs and needs not in text:
+        raise ModelError(f"{os.path.basename(path)}: no '{needs}' in the log")
 
 
 def read_table(path, columns, rows_needed=2):
@@ -249,7 +252,7 @@ def comparator_noise(simulator, supply, level, fall):
             f"noise v(out) vinp {NOISE_SWEEP}\nsetplot noise1\n"
             "wrdata comparator_noise.txt onoise_spectrum inoise_spectrum\n.endc")
     op_path, noise_path = simulator.run("comparator_noise", "RAMIS model, comparator input noise", body,
-                                        ["comparator_op.txt", "comparator_noise.txt"])
+                                        ["comparator_op.txt", "comparator_noise.txt"], log_needs=SPARSE_SOLVER)
     held = read_table(op_path, ["v(out)", "i(vhold)"], rows_needed=1)["i(vhold)"][0]
     if abs(held) > HOLD_CURRENT:
         raise ModelError(f"comparator noise point: the hold on out carries {1e12 * held:.1f} pA, "
@@ -304,7 +307,7 @@ def input_noise(simulator, supply, temperature):
             f"ac {NOISE_SWEEP}\nlet impedance = real(v(vdiv))\nwrdata tap_impedance.txt impedance\n.endc")
     reference_path, tap_path, impedance_path = simulator.run(
         "input_noise", "RAMIS model, noise of the reference and the tap", body,
-        ["noise_reference.txt", "noise_tap.txt", "tap_impedance.txt"])
+        ["noise_reference.txt", "noise_tap.txt", "tap_impedance.txt"], log_needs=SPARSE_SOLVER)
     reference = read_table(reference_path, ["onoise_spectrum"])
     tap = read_table(tap_path, ["onoise_spectrum"])
     impedance = read_table(impedance_path, ["impedance"])
@@ -621,6 +624,9 @@ def report(result):
         f"# false trip on a 10 ms ramp, an estimate from .noise by Rice's formula at {corner}",
         f"# a probability below {FALSE_TRIP_FLOOR:g} is printed as that bound, and its log10 is given",
         ("input_noise_uv", predictions["input_noise_uv"]),
+        ("input_noise_reference_uv", predictions["input_noise_by_source_uv"]["reference"]),
+        ("input_noise_tap_uv", predictions["input_noise_by_source_uv"]["tap"]),
+        ("input_noise_comparator_uv", predictions["input_noise_by_source_uv"]["comparator"]),
         ("noise_bandwidth_khz", 1e-3 * predictions["noise_bandwidth_hz"]),
         ("hysteresis_step_mv", predictions["hysteresis_step_mv"]),
         ("false_trip_10ms", max(predictions["false_trip_10ms"], FALSE_TRIP_FLOOR)),

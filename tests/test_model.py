@@ -166,6 +166,11 @@ def test_ngspice_errors_fail(name):
         ramis_model.check_log(case(name), 0)
 
 
+def test_noise_log_without_the_sparse_solver_fails():
+    with pytest.raises(ModelError, match="SPARSE"):
+        ramis_model.check_log(case("model_ngspice_clean.log"), 0, ramis_model.SPARSE_SOLVER)
+
+
 def test_clean_log_passes_unless_ngspice_failed():
     ramis_model.check_log(case("model_ngspice_clean.log"), 0)
     with pytest.raises(ModelError):
@@ -253,6 +258,7 @@ def test_report_refuses_a_value_that_is_not_finite():
                               "falling_v": 1.0, "rising_v": 1.03, "hysteresis_mv": 30.0,
                               "temperature_spread_mv": 5.0, "input_noise_uv": 100.0,
                               "hysteresis_step_mv": 11.0, "false_trip_10ms": 0.0,
+                              "input_noise_by_source_uv": {"reference": 30.0, "tap": 30.0, "comparator": 50.0},
                               "false_trip_10ms_log10": float("nan"),
                               "mismatch_sigma_mv": {"total": 8, "reference": 7, "divider": 2, "comparator": 3}},
               "transistors": {"falling_v": 1.0, "rising_v": 1.03},

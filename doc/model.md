@@ -29,7 +29,7 @@ Each deck is written into the run folder and run by ngspice on one thread.
 
 Signoff switches mismatch on for its samples by loading the `_mismatch` sections of cornerMOSlv, cornerMOShv, cornerRES, cornerCAP and cornerHBT with a seed option. The mismatch decks use a copy of the header switched in the same way with seed 11. The kit draws mismatch for each instance, so the 30 instances of a block in one deck are 30 samples.
 
-The false-trip figure is an estimate from `.noise`. The noise of vref, of the tap and of the comparator input is added and shaped by the comparator's own response from input to output, normalized at 1 Hz. Rice's formula gives the rate of upcrossings of a level u as sqrt(m2/m0) exp(-u²/2m0), with m0 and m2 the moments of that spectrum in Hz. The level is the hysteresis step at the comparator input just after the falling decision, the tap's drop to the low ratio plus the comparator's own hysteresis, and it is held for the whole 10 ms. A probability below 1e-300 is printed as 1e-300, with its log10 beside it. The noise decks use the sparse solver, because KLU breaks `.noise`, and the model fails if the tap carries less than half the thermal noise of its own resistance from 100 Hz to 1 kHz.
+The false-trip figure is an estimate from `.noise`. The noise of vref, of the tap and of the comparator input is added and shaped by the comparator's own response from input to output, normalized at 1 Hz. Rice's formula gives the rate of upcrossings of a level u as sqrt(m2/m0) exp(-u²/2m0), with m0 and m2 the moments of that spectrum in Hz. The level is the hysteresis step at the comparator input just after the falling decision, the tap's drop to the low ratio plus the comparator's own hysteresis, and it is held for the whole 10 ms. A probability below 1e-300 is printed as 1e-300, with its log10 beside it. The comparator's noise point lies inside its own hysteresis band, so its output is held at the level of the DC sweep through 1e12 H, which is open from 1 Hz up (`doc/failures.md`). The noise decks use the sparse solver, because KLU breaks `.noise`, and the model fails if the tap carries less than half the thermal noise of its own resistance from 100 Hz to 1 kHz.
 
 ## Results
 
@@ -53,6 +53,7 @@ These are from `make model-corners` (`signoff sim` of the bench at tt, ss_cold a
 | mismatch σ of V_fall (mV) | 8.38 | 8.89 | 8.09 |
 | reference, divider, comparator shares of σ (mV) | 7.10, 2.70, 3.53 | 7.44, 2.47, 4.21 | 7.03, 3.06, 2.58 |
 | input noise after the comparator's shaping (uV rms) | 66.8 | 81.4 | 38.9 |
+| of which reference, tap, comparator (uV rms) | 32.0, 27.7, 51.6 | 37.7, 35.2, 63.0 | 17.1, 14.6, 31.8 |
 | hysteresis step at the comparator input (mV) | 12.72 | 11.65 | 13.60 |
 | false_trip_10ms, log10 | -7879 | -4452 | -26488 |
 
@@ -60,7 +61,7 @@ The process spread of V_fall at DC, over the three corners at the same temperatu
 
 The mismatch σ of 8.4 mV at tt agrees with the 8.5 mV of the whole circuit over 30 samples of the trip bench (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
 
-The bench takes 75 s wall and 75 s of CPU at tt on one core, about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
+The bench takes 72 s wall and 72 s of CPU at tt on one core (`make model`), about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
 
 The planted fault `tests/faults/tap_leak.patch` adds a 100 MΩ leak from the tap to vss at the top level, which the divider deck does not see. The macro then trips at 1.0066 V at tt against the model's 0.9969 V, and model_agreement fails with 9.7 mV.
 
