@@ -74,10 +74,11 @@ vfall-plot:
 SIGNOFF_SPEC := build/signoff/ramis/spec
 IDD_SWEEP := build/datasheet/idd
 IDD_SUPPLIES := 1.14,1.17,1.2,1.23,1.26
-MODEL_JSON :=
+MODEL_JSON := build/signoff/ramis.sim.model/spec/model/tt/model.json
 
 datasheet-plots: gds build/extracted/ramis_ref.spice
 	@test -f $(SIGNOFF_SPEC)/values.csv || { echo "no $(SIGNOFF_SPEC)/values.csv: run make signoff first"; exit 1; }
 	$(SIM) idd --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(IDD_SUPPLIES) --out $(IDD_SWEEP) || true
+	$(SIM) model --corner tt --samples 0
 	python3 tools/plot_datasheet.py $(SIGNOFF_SPEC) --idd $(IDD_SWEEP)/spec --supplies $(IDD_SUPPLIES) \
-		$(if $(MODEL_JSON),--model $(MODEL_JSON)) --to doc
+		--model $(MODEL_JSON) --to doc

@@ -120,7 +120,7 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        edge reaches the pair through M5 onto y, and the kick at ss_cold fell from 32 to 8.8 mV (a rerun
        of the detect deck with vref saved). The junction divider gives the comparator more overdrive
        for the same supply step, so fast_detection is met at every corner, but the kick remains.
-     - fast_detection, reference-kick pending
+     - fast_detection, reference_kick
    * - R13
      - The zero-VGS keeper of the comparator's common source spreads 5000 to 1 over corners, and cs
        carries 2 pF, so the decision after a long power-down takes 57.6 us at ss_cold.
@@ -141,10 +141,10 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
      - moderate
      - ref_line and ref_start load vref with ramis_cmp, biased by ramis_bias and fed by ramis_div, as in
        the macro. Line sensitivity is 1184 to 3296 ppm/V and the start-up 136.4 us at ss_cold (CI run of
-       commit ba7c7fa, extracted core). The configuration of the drawn reference alone can judge only benches
-       whose cells all have a layout, so its line_sensitivity_extracted keeps the stand-in gate until
-       the bias and divider are drawn as well.
-     - line_sensitivity, reference_startup, reference-load pending
+       commit ba7c7fa, extracted core). The configuration of the drawn reference alone can judge only
+       benches whose cells all have a layout, so it now holds ramis_cmp as well and loads vref with
+       the extracted comparator, biased by a diode fixture, which gives 1114 to 3291 ppm/V.
+     - line_sensitivity, reference_startup, line_sensitivity_extracted
    * - R16
      - Every run uses backward Euler, which damps ringing, so a comparator that rings can look quiet.
      - moderate

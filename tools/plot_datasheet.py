@@ -24,8 +24,8 @@ TEMPERATURES = (0, 27, 70)
 FIELDS = ("row", "where", "value", "unit")
 FIGURE_SIZE = (6, 4)  # inches at 100 dpi
 DPI = 100
-MEAN_KEY = "v_fall_v"  # volts
-SIGMA_KEY = "sigma_mismatch_mv"  # millivolts
+MEAN_KEY = "predictions.falling_v"  # volts
+SIGMA_KEY = "predictions.mismatch_sigma_mv.total"  # millivolts
 SAMPLE = re.compile(r"^tt sample (\d+)$")
 SUPPLY = re.compile(r"^(\w+) vdd=([\d.]+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b")
@@ -286,7 +286,7 @@ def plot_mismatch(samples, model, source, path):
                   label=f"model: mean {model_mean:.4f} V, sigma {model_sigma:.1f} mV")
     axis.set_xlabel("falling threshold (V)")
     axis.set_ylabel("samples")
-    axis.set_title(f"Falling threshold over mismatch at tt ({source})", fontsize=9)
+    axis.set_title(f"Falling threshold over mismatch at tt\n({source})", fontsize=9)
     axis.legend(fontsize=7, loc="upper left")
     axis.set_ylim(0, 1.35 * max(counts))
     axis.grid(alpha=0.3)

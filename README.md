@@ -4,6 +4,8 @@ RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of 
 
 Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The core, reference and comparator, is drawn by two klayout.db scripts with the kit's PCells, and every whole-circuit run simulates its extracted netlists. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`.
 
+RAMIS contains no synthesised logic. Its timers, low-supply hold and output gating are transistors in ramis_out and are simulated in every whole-circuit run, so the project has no RTL, OpenROAD flow or logic fault. The datasheet, `doc/datasheet.md`, gives every figure with its condition, worst corner, margin and source.
+
 ## Block diagram
 
 ```
@@ -65,10 +67,11 @@ Rows of our own:
 | plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
 | hold_release_margin | 41.0 mV | ss_cold at 70 C | at least 20 mV | met |
 | output_ripple | 0 extra edges | every corner | 0 | met |
+| reference_kick | 8.80 mV | ss_cold | at most 20 mV | met (signoff sim, see below) |
 
-The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is met on Magic's netlist of the reference with a stand-in load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
+The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is met on Magic's netlist of the reference with a stand-in gate load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2. After that run the reference's own bench (`benches/ref_line_alone.sp`) was changed to load vref with the extracted ramis_cmp, biased by a diode fixture, and `signoff sim` of it gives 2238, 1114 and 3291 ppm/V at tt, ss_cold and ff_hot, against 2247, 1184 and 3296 ppm/V for the whole circuit.
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V. reference_kick is the largest move of vref in the detect deck, from the step to 60 us after it. It came after the CI run above, and its figures come from `signoff sim` runs of the detect deck at the three corners on the same circuit (extracted core): 8.80 mV at ss_cold, 8.00 mV at tt and 5.54 mV at ff_hot.
 
 Over 0 to 70 C the threshold moves by 12.2 mV at ss_cold, 4.8 mV at tt and 4.2 mV at ff_hot (the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 

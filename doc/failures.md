@@ -198,6 +198,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Fix: the strong pull-up is enabled by pd low and wdone low (xhe1 and xhe2 in series, 0.15u/0.5u each). wdone is low from the start of every power-up, while the hold or the comparator holds the wake-up timer and until it has run, so the pull-up is on from the first tenths of a volt and off at rest and in power-down. hold_release now finishes at ss and 70 C with +41.0 mV (0.9583 V, 10 us ramp), and gives +43.5 mV at ss_cold, +106.3 mV at tt, +124.9 mV at tt and 70 C and +209.5 mV at ff_hot; the releases lie within 0.730 to 0.958 V over the four ramps at those five conditions. function (tt, ss_cold, ff_hot, each also at 70 C), dip, wakeup, plateau and deep_dip_150 at ss_cold, idd at tt, cs_drag at ss_cold and both power-up rows at ff_hot finished with their rows met and their figures as before to the last digit printed (signoff sim, extracted core).
 - Hazard: below the falling threshold the comparator holds the wake-up timer, so the strong pull-up is on and the hold asserts again at the strong pull-up's level, 0.805 V at ss_cold on a 0.1 V/ms fall, where the weak pull-up alone asserted it at 0.58 to 0.66 V (a scratch copy of the cs_drag run with hold saved; it let go at 0.824 V on the way back up). A dip below that level restarts the ready timer. The function deck's dip to 0.9 V does not assert it at any of the three corners (hold below 0.005 vdd).
 
+## Reference alone with the comparator as its load
+
+- Seen in: benches/ref_line_alone.sp with the stand-in gate replaced by the extracted ramis_cmp and its inp on an rhigh string at the tap's ratio (0.2 of the supply). tt and ff_hot finished in 10 s, but at ss_cold the DC sweep fell back on gmin and source stepping at every point and took 4.5 minutes, also with a nodeset on vref and x (signoff sim).
+- Cause: the sweep took the comparator through its own hysteresis near 1 V, where its positive feedback leaves the Newton iteration two solutions.
+- Fix: inp on a string at 0.4 of the supply, above vref over the whole sweep, as in the macro above its threshold. ss_cold takes 38 s, and the line sensitivity is 2238, 1114 and 3291 ppm/V at tt, ss_cold and ff_hot (signoff sim, extracted reference and comparator).
+
 ## Power-down current of the hold
 
 - Seen in: the idd bench, 52.7 nA in power-down at tt, 31 nA of it in ramis_out, mostly the crowbar of the first hold inverter while hsense rests at 0.54 V (about 19 nA), against an aim of 42 nA.

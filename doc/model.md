@@ -61,11 +61,11 @@ The process spread of V_fall at DC, over the three corners at the same temperatu
 
 At tt the model's DC thresholds at 0, 27 and 70 C are 0.9934, 0.9979 and 0.9968 V, a spread of 4.6 mV. The trip bench on the same circuit (`signoff sim` of trip at tt, extracted core) gives 0.9920, 0.9967 and 0.9963 V, a spread of 4.8 mV, and about 1 mV lower throughout by the decision delay.
 
-The mismatch σ of 8.4 mV at tt agrees with the 8.5 mV of the whole circuit over 30 samples of the trip bench (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
+The mismatch σ of 8.4 mV at tt agrees with the 8.8 mV of the whole circuit over 30 samples of the trip bench in the CI run of commit ba7c7fa (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
 
 The bench takes 72 s wall and 72 s of CPU at tt on one core (`make model`), about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
 
-The planted fault `tests/faults/tap_leak.patch` adds a 100 MΩ leak from the tap to vss at the top level, which the divider deck does not see. The macro then trips at 1.0066 V at tt against the model's 0.9969 V, and model_agreement fails with 9.7 mV.
+The planted fault `tests/faults/div_hysteresis_on_sleep.patch` wires the divider's hysteresis switch to `sleep` in place of `ok` at the top level. `sleep` is low whenever the macro is awake, so the segment stays in the string and the macro falls at the low ratio, c Vbe + vref/k_low. The model's divider deck drives `ok` itself and still takes k_high, so by the resistor ratios the two part by vref (1/k_low - 1/k_high) = 0.1996 V x (2.990 - 2.828) = 32 mV. With the patch applied to a copy, the bench at tt gives 1.0289 V for the transistors against the model's 0.9969 V, and model_agreement fails with 32.0 mV (`signoff sim`, extracted core). The falling_threshold row alone would still pass, at 1.029 V.
 
 ## Limits
 

@@ -81,7 +81,7 @@ The benches are benches/ref_line.sp (DC sweep of the supply) and benches/ref_sta
 - The transient final values agree with the DC sweep at each corner to within 0.1 mV.
 - At the same temperature, ff sits -1.9 % below tt at 70 C and ss stays within -0.7 % to +0.7 %.
 - Over 30 mismatch samples at tt, σ(vref) is 2.43 mV (192.6 to 202.9 mV), against 8.34 mV for the 4-strip pair.
-- Both benches now load vref with ramis_cmp itself, biased by ramis_bias and fed by ramis_div, in signoff/ramis.toml, while the drawn reference alone in signoff/ramis_ref.toml keeps the stand-in gate.
+- Both benches now load vref with ramis_cmp itself, biased by ramis_bias and fed by ramis_div, in signoff/ramis.toml, and the drawn reference alone in signoff/ramis_ref.toml is loaded by the extracted ramis_cmp, with a diode fixture for its bias and an rhigh string for its other input.
 - The capacitance at vref was 0.27 pF above 1 MHz at tt for the 4-strip pair, of which 0.245 pF is the load gate (an AC test of the cell and the load outside the benches). It was not measured again for the present pair, whose M2 has 5.5 times the gate area.
 
 ## Threshold
@@ -102,7 +102,7 @@ The plot shows the reference and divider alone at DC (benches/div_dc.sp, schemat
 | ss | 0.992 to 1.004 |
 | ff | 0.987 to 0.995 |
 
-The whole-circuit trip bench (schematic) gives 0.993 to 0.997 V at tt at 0, 27 and 70 C, and 0.970 to 1.013 V with σ 9.0 mV over 30 mismatch samples at tt. The hysteresis is 31.1 to 35.5 mV at tt and 31.3 to 34.1 mV over the samples. At ss_cold and ff_hot it gives 0.989 to 1.000 V at the same temperatures, with 30.8 to 35.9 mV of hysteresis.
+In the CI run of commit ba7c7fa (extracted core) the whole-circuit trip bench gives 0.992 to 0.997 V at tt at 0, 27 and 70 C, and 0.973 to 1.011 V with σ 8.8 mV over 30 mismatch samples at tt. The hysteresis is 40.6 to 46.0 mV at tt and 40.5 to 44.0 mV over the samples, larger than the divider's share because the comparator adds its own hysteresis on the rising trip and the decision delay on the 0.1 V/ms ramp widens both. At ss_cold and ff_hot the falling threshold is 0.988 to 1.000 V at the same temperatures, with 40.4 to 46.3 mV of hysteresis.
 
 ## Mismatch
 
