@@ -121,6 +121,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried again at `reltol=1e-5` (maxord=2 in the deck): ff_hot finished with 0 extra edges, tt stopped at 96 us in the power-up and ss_cold at 200 us at the end of the ready timer, both "timestep too small" (signoff sim, extracted core).
 - Tried: backward Euler up to 1 ms, then `stop`, `option maxord=2` and `resume`, so that the second order covers only the noisy triangle. The run finished, but an LC test deck gives the same damping with and without the change of order, so ngspice keeps the order it started with and the run was first order throughout.
 - The comparator alone, extracted and loaded by its next stage, runs with Gear order 2 at every corner and meets comparator_stability_extracted (signoff/ramis_cmp.toml). The whole-circuit row stays on backward Euler, listed as stability-second-order.
+- Tried again on the present circuit (Schmitt input, new hold, `reltol=1e-5`, `option maxord=2` before the deck's tran): ff_hot finished with 0 extra edges, and tt and ss_cold stopped with "timestep too small" at 90.8 us and 221.7 us, on the npn13G2 of the divider as the timers end (signoff sim, extracted core, scratch copy of the deck). Four attempts, so the whole-circuit deck stays on backward Euler and the item stays open with ff_hot as its best figure.
 
 ## Stability noise sized from a wrong operating point
 
