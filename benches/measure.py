@@ -20,8 +20,8 @@ class MeasureError(Exception):
 
 # INPUT FILES
 
-def read_wave(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header and numeric rows of an ngspice wrdata file written with wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing waveform {path}")
     with open(path) as handle:
@@ -37,6 +37,12 @@ def read_wave(path):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
+    return header, rows
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, rows = read_rows(path)
     if len(header) < 2 or header[0] != "time":
         raise MeasureError(f"{path}: no time column in the header")
     if len(rows) < 2:

@@ -110,21 +110,10 @@ def read_table(path, columns, rows_needed=2):
     An operating point has no scale, and ngspice writes one of its vectors in that place. Without
     columns, every column of the file is returned by its name.
     """
-    if not os.path.isfile(path):
-        raise ModelError(f"missing table {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise ModelError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise ModelError(f"{path}:{number}: not a number") from None
+    try:
+        header, rows = measure.read_rows(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
     names = [name.lower() for name in header[1:]]
     if columns is None:
         columns = names
