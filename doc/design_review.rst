@@ -226,7 +226,7 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        repeated instances once each with the kit's multiplier. The threshold triangles, power-up,
        detect, cs_drag, function and deep-dip decks simulate only what decides their figures. Each
        trial and its figures are in ``doc/failures.md``, and the README gives the CI time and a table
-       of runs and minutes for each bench. CI of commit ba7c7fa took 840 s on 8 cores and 86.7 CPU
+       of runs and minutes for each bench. CI of commit e6238e3 took 852 s on 8 cores and 86.7 CPU
        minutes.
      - CI time and CPU time in the README
    * - R24

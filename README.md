@@ -25,7 +25,7 @@ RAMIS contains no synthesised logic. Its timers, low-supply hold and output gati
 
 ## Results
 
-The figures below come from the CI run of commit ba7c7fa (a clean clone, `bash .ci/run` with an empty HOME), which took 840 s on 8 cores and 86.7 minutes of CPU (5165 s user, 38 s system), of which `signoff run signoff/ramis.toml` took 711 s. One other single-thread simulation ran on the machine beside it. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). Rows marked pending are listed in `signoff/pending` with their reason.
+The figures below come from the CI run of commit e6238e3 (a clean clone, `bash .ci/run` with an empty HOME), which took 852 s on 8 cores and 86.7 minutes of CPU (5164 s user, 36 s system), of which `signoff run signoff/ramis.toml` took 678 s for its rows and 71 s for its two planted faults. All three configurations end SIGNOFF PASS. The circuit is that of the earlier CI run of commit ba7c7fa, and every figure that both runs give is the same to the last digit printed. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). The open item is listed in `signoff/pending` with its reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
@@ -47,10 +47,10 @@ The figures below come from the CI run of commit ba7c7fa (a clean clone, `bash .
 | comparator_stability | 0 extra edges | every corner | 0 | met |
 | bias_startup | 3.17 us | ss_cold | at most 10 us | met |
 | reference_startup | 136.4 us | ss_cold | at most 200 us | met |
-| model_agreement | 0.16 mV | tt | at most 5 mV | met (model bench) |
-| false_trip (goal) | below 1e-300 | tt | below 1e-6 | met, stretch (model bench) |
+| model_agreement | 0.16 mV | tt | at most 5 mV | met |
+| false_trip (goal) | below 1e-300 | tt | below 1e-6 | met, stretch |
 
-The model rows come from `make model` on the circuit of that CI run rather than from the run itself. The model bench predicts V_fall from block simulations at the corner and compares it with its own run of the trip deck's circuit, and its false-trip figure is an estimate from `.noise`. `doc/model.md` describes it, with its figures at tt, ss_cold and ff_hot.
+The model bench predicts V_fall from block simulations at the corner and compares it with its own run of the trip deck's circuit, and its false-trip figure is an estimate from `.noise`. `doc/model.md` describes it, with its figures at tt, ss_cold and ff_hot.
 
 Rows of our own:
 
@@ -67,11 +67,11 @@ Rows of our own:
 | plateau_below_falling_hot | 0 releases | tt, 70 C | 0 | met |
 | hold_release_margin | 41.0 mV | ss_cold at 70 C | at least 20 mV | met |
 | output_ripple | 0 extra edges | every corner | 0 | met |
-| reference_kick | 8.80 mV | ss_cold | at most 20 mV | met (signoff sim, see below) |
+| reference_kick | 8.80 mV | ss_cold | at most 20 mV | met |
 
-The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS: line_sensitivity_extracted is met on Magic's netlist of the reference with a stand-in gate load, and comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2. After that run the reference's own bench (`benches/ref_line_alone.sp`) was changed to load vref with the extracted ramis_cmp, biased by a diode fixture, and `signoff sim` of it gives 2238, 1114 and 3291 ppm/V at tt, ss_cold and ff_hot, against 2247, 1184 and 3296 ppm/V for the whole circuit.
+The drawn blocks alone (`signoff/ramis_ref.toml`, `signoff/ramis_cmp.toml`, same CI run) end SIGNOFF PASS. line_sensitivity_extracted is 2238, 1114 and 3291 ppm/V at tt, ss_cold and ff_hot on Magic's netlist of the reference loaded by the extracted comparator (`benches/ref_line_alone.sp`, with a diode fixture for the comparator's bias), against 2247, 1184 and 3296 ppm/V for the whole circuit. comparator_stability_extracted gives 0 extra edges at every corner with Gear order 2.
 
-The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V. reference_kick is the largest move of vref in the detect deck, from the step to 60 us after it. It came after the CI run above, and its figures come from `signoff sim` runs of the detect deck at the three corners on the same circuit (extracted core): 8.80 mV at ss_cold, 8.00 mV at tt and 5.54 mV at ff_hot.
+The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, about twice the slowest restart of the timers at ss_cold, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V. reference_kick is the largest move of vref in the detect deck, from the step to 60 us after it. It is 8.80 mV at ss_cold, 8.00 mV at tt and 5.54 mV at ff_hot.
 
 Over 0 to 70 C the threshold moves by 12.2 mV at ss_cold, 4.8 mV at tt and 4.2 mV at ff_hot (the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
@@ -83,29 +83,30 @@ Each bench's runs in `signoff run signoff/ramis.toml` of the CI run above, in mi
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| trip | 39 | 23.7 | 0.7 (tt, 70 C) |
-| function | 4 | 8.1 | 2.1 (tt) |
-| cmp_stability | 3 | 6.7 | 2.3 (ff_hot) |
-| deep_dip_150 | 2 | 5.8 | 3.0 (tt, 70 C) |
-| deep_dip_300 | 2 | 5.5 | 2.8 (ss_cold) |
-| deep_dip_450 | 2 | 5.3 | 2.7 (tt, 70 C) |
-| wakeup | 3 | 4.7 | 1.6 (ff_hot) |
-| ripple | 3 | 4.2 | 1.5 (ff_hot) |
-| dip | 3 | 4.0 | 1.4 (ff_hot) |
-| powerup_10ms | 3 | 3.7 | 1.2 (ss_cold) |
-| plateau | 4 | 3.4 | 0.9 (tt, 70 C) |
-| hold_release | 2 | 3.1 | 1.7 (ss_cold, 70 C) |
-| cs_drag | 3 | 3.1 | 1.1 (ff_hot) |
-| powerup_mid | 3 | 2.6 | 0.9 (ss_cold) |
-| powerup_100us | 3 | 1.3 | 0.5 (ff_hot) |
-| ref_start | 3 | 1.2 | 0.4 (ss_cold) |
-| detect | 3 | 1.0 | 0.4 (ss_cold) |
-| idd | 1 | 0.6 | 0.6 (tt) |
+| trip | 39 | 27.7 | 0.8 (tt, sample 16) |
+| function | 4 | 6.9 | 1.8 (tt) |
+| cmp_stability | 3 | 5.7 | 2.1 (ff_hot) |
+| deep_dip_150 | 2 | 4.8 | 2.5 (tt, 70 C) |
+| deep_dip_300 | 2 | 4.7 | 2.3 (ss_cold) |
+| deep_dip_450 | 2 | 4.6 | 2.4 (tt, 70 C) |
+| wakeup | 3 | 4.1 | 1.4 (ff_hot) |
+| ripple | 3 | 3.9 | 1.3 (ff_hot) |
+| dip | 3 | 3.6 | 1.2 (ss_cold) |
+| powerup_10ms | 3 | 3.4 | 1.1 (tt) |
+| plateau | 4 | 2.9 | 0.7 (tt, 70 C) |
+| hold_release | 2 | 2.8 | 1.5 (ss_cold, 70 C) |
+| cs_drag | 3 | 2.7 | 0.9 (ff_hot) |
+| powerup_mid | 3 | 1.9 | 0.7 (ss_cold) |
+| powerup_100us | 3 | 1.4 | 0.5 (tt) |
+| model | 1 | 1.2 | 1.2 (tt) |
+| ref_start | 3 | 1.1 | 0.4 (ff_hot) |
+| detect | 3 | 1.1 | 0.4 (tt) |
+| idd | 1 | 0.5 | 0.5 (tt) |
 | bias_start | 4 | 0.3 | 0.1 (ss_cold, 1.26 V) |
 | ref_line | 3 | 0.0 | 0.0 |
-| all | 93 | 88.5 | |
+| all | 94 | 85.2 | |
 
-The fault run (the bias fault, function_typical at tt) took 42 s more, and the two drawn-block configurations about 1 minute together.
+The two fault runs (the bias fault on function_typical, the divider's hysteresis switch on model_agreement, both at tt) took 71 s more, and the two drawn-block configurations about 1.5 minutes together.
 
 ## Ports
 
@@ -165,7 +166,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (72 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of ba7c7fa and an idd sweep of the same circuit, both on the extracted ramis_ref and ramis_cmp, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (72 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of e6238e3, its model run and an idd sweep of the same circuit, both on the extracted ramis_ref and ramis_cmp, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes (the CI run above). `make function` runs four whole-circuit decks one after the other, about 5 minutes.
 
 ## Layout of the repository
 

@@ -53,7 +53,7 @@ RAMIS contains no synthesised logic. The timers, the hold and the output gating 
 
 ## Characteristics
 
-Every row below is a row of the specification (marked S) or one of our own (O). Figures come from the CI run of commit ba7c7fa, `signoff run signoff/ramis.toml`, unless the source says otherwise. In that run ramis_ref and ramis_cmp are simulated from their extracted layouts, and ramis_bias, ramis_div and ramis_out from their schematics with junction areas and estimated wire loads (written "extracted core" below). Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), each at 0, 27 and 70 C for the threshold rows, and 30 mismatch samples at tt. The worst corner is where the figure lies nearest its limit, and the margin is the distance to that limit.
+Every row below is a row of the specification (marked S) or one of our own (O). Figures come from the CI run of commit e6238e3, `signoff run signoff/ramis.toml`, unless the source says otherwise. That run ended SIGNOFF PASS on all three configurations. In that run ramis_ref and ramis_cmp are simulated from their extracted layouts, and ramis_bias, ramis_div and ramis_out from their schematics with junction areas and estimated wire loads (written "extracted core" below). Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), each at 0, 27 and 70 C for the threshold rows, and 30 mismatch samples at tt. The worst corner is where the figure lies nearest its limit, and the margin is the distance to that limit.
 
 | | Row | Condition | Worst figure | Worst corner | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|
@@ -75,8 +75,8 @@ Every row below is a row of the specification (marked S) or one of our own (O). 
 | S | comparator_stability | slow ramp with seeded supply noise | 0 extra edges | every corner | 0 | met | extracted core |
 | S | bias_startup | pd release, and vdd past 0.85 V on a 10 ms ramp | 3.17 us | ss_cold | at most 10 us | 6.8 us | extracted core |
 | S | reference_startup | 0 to vdd with a 1 us edge, within 1 % | 136.4 us | ss_cold | at most 200 us | 63.6 us | extracted core |
-| S | model_agreement | model V_fall less the transistors' at tt | 0.16 mV | tt | at most 5 mV | 4.84 mV | model bench: model and its own trip run, extracted core |
-| S | false_trip (stretch) | 10 ms ramp through the threshold, Rice's formula | below 1e-300 (log10 −7879) | tt | below 1e-6 | met | model, estimate from `.noise` |
+| S | model_agreement | model V_fall less the transistors' at tt | 0.16 mV | tt | at most 5 mV | 4.84 mV | model bench, model against its own trip run on the extracted core |
+| S | false_trip (stretch) | 10 ms ramp through the threshold, Rice's formula | below 1e-300 (log10 −7879) | tt | below 1e-6 | met | model bench, estimate from `.noise` |
 | O | function_hot_dip | function sequence at 70 C | 0 errors | tt, 70 C | 0 | met | extracted core |
 | O | bias_startup_high_supply | bias_startup with the ramp ending at 1.26 V | 2.99 us | ss_cold at 1.26 V | at most 10 us | 7.0 us | extracted core |
 | O | dip_recovery | dip to 0.3 V, back to 20 mV below the rising threshold | 0 releases | every corner | 0 | met | extracted core |
@@ -88,9 +88,9 @@ Every row below is a row of the specification (marked S) or one of our own (O). 
 | O | plateau_below_falling_hot | the same at 70 C | 0 releases | tt, 70 C | 0 | met | extracted core |
 | O | hold_release_margin | 10 us to 10 ms power-ups, falling threshold less hold release | 41.0 mV | ss_cold at 70 C | at least 20 mV | 21.0 mV | extracted core |
 | O | output_ripple | 0.2 V/ms triangle with 30 mV of 200 kHz ripple | 0 extra edges | every corner | 0 | met | extracted core |
-| O | reference_kick | the fast_detection step, largest move of vref | 8.80 mV | ss_cold | at most 20 mV | 11.2 mV | extracted core, `signoff sim` of the detect deck |
+| O | reference_kick | the fast_detection step, largest move of vref | 8.80 mV | ss_cold | at most 20 mV | 11.2 mV | extracted core |
 
-The drawn blocks are also signed off alone on their extracted netlists (same CI run, SIGNOFF PASS): the reference's line sensitivity loaded by the extracted comparator (line_sensitivity_extracted, 3291 ppm/V at worst, ff_hot, `signoff sim` of that bench after the CI run) and the comparator's stability with Gear order 2 (comparator_stability_extracted). Both layouts are DRC clean in the kit's KLayout deck and match their schematics in LVS.
+The drawn blocks are also signed off alone on their extracted netlists (same CI run, SIGNOFF PASS): the reference's line sensitivity loaded by the extracted comparator (line_sensitivity_extracted, 3291 ppm/V at worst, ff_hot) and the comparator's stability with Gear order 2 (comparator_stability_extracted). Both layouts are DRC clean in the kit's KLayout deck and match their schematics in LVS.
 
 ### Supply current
 
@@ -106,7 +106,7 @@ At ff_hot (ff, 70 C) leakage dominates: the power-down current is 13 times the t
 
 ## Error model
 
-`model/ramis_model.py` (the model bench, `make model`) predicts the thresholds from the reference, divider and comparator simulated alone at the corner, as V_fall = c Vbe + (vref + Vos)/k_high less the supply's travel during the comparator's decision delay on the 0.1 V/ms ramp. It runs the trip deck's circuit itself and compares the two. `doc/model.md` gives its decks and limits. The figures below come from `signoff sim` of the model bench at each corner on the circuit of commit ba7c7fa (extracted core).
+`model/ramis_model.py` (the model bench, `make model`) predicts the thresholds from the reference, divider and comparator simulated alone at the corner, as V_fall = c Vbe + (vref + Vos)/k_high less the supply's travel during the comparator's decision delay on the 0.1 V/ms ramp. It runs the trip deck's circuit itself and compares the two. `doc/model.md` gives its decks and limits. The tt column comes from the model bench of the CI run, and the ss_cold and ff_hot columns from `make model-corners` (`signoff sim` of the same bench) on the same circuit, all on the extracted core.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -126,7 +126,7 @@ The noise figures are estimates from `.noise`, since ngspice devices are silent 
 
 ## Curves
 
-The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from the values and waveforms of a sign-off run and from the model's output. Those below come from the CI run of commit ba7c7fa (extracted core), a separate `signoff sim` sweep of the idd bench over the supply (extracted core), and the model bench at tt.
+The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from the values and waveforms of a sign-off run and from the model's output. Those below come from the CI run of commit e6238e3 (extracted core) with its model bench at tt, and a separate `signoff sim` sweep of the idd bench over the supply on the same circuit (extracted core).
 
 ![Thresholds against temperature](datasheet_thresholds.png)
 

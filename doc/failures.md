@@ -174,6 +174,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Decks: the threshold triangles (benches/triangle.inc) start their falling leg at 0.5 ms, because at ss_cold and 0 C the ready timer releases reset 0.22 ms into the run, and run at the deck's rate only from 1.08 V down to 0.92 V and from 0.94 V up to 1.13 V, at 1 V/ms elsewhere. The power-up decks hold 0.4 ms (100 us ramp) and 0.2 ms (10 ms ramp) at vdd and end their slow window at 1.13 V, detect steps at 0.5 ms, the function deck judges reset high 0.4 ms after each recovery, and cs_drag runs one triangle to 0.7 V at 0.1 V/ms in place of two.
 - Results with all of the above (signoff sim, extracted core with the multiplier, each bench at tt, ss_cold and ff_hot): every run finished. The worst figures against the CI run of commit 6b1a893, whose decks and circuit were the same but for the mismatch draws: falling_threshold 0.98796 to 1.0002 V (0.988 to 1.000), hysteresis 40.14 to 46.12 mV (40.1 to 46.1), powerup_100us +51.69 mV (+51.9), powerup_10ms +0.883 mV (+0.89), fast_detection 2.13 us (2.25), wakeup_time 17.23 us (17.4), reference_startup 136.41 us (136.5), line_sensitivity 1184 to 3296 ppm/V (1194 to 3297), idd 238.2 and 52.68 nA (238 and 52.7), hysteresis_after_deep_triangle 40.80 mV (40.8), and no error, release or wrong release in function, plateau, dip, powerup_mid and wakeup. Each moved by less than a tenth of its margin. The 30 samples at tt give falling_v 0.9732 to 1.0109 V with σ 8.77 mV and hysteresis 40.26 to 43.78 mV, against 0.966 V at the lowest in the CI run of commit 352c7ca; the multiplier draws one set of numbers for each group of copies, so these are new draws of the same spread.
 - Whole run: the CI run of commit 305cd21 (the hold, Schmitt input and ripple row merged as well) took 1566 s on a loaded machine and 107 CPU minutes, and stopped one run (the entry on the hold's enable). The CI run of commit ba7c7fa took 840 s on 8 cores and 86.7 CPU minutes, 711 s of it the 93 runs of `signoff/ramis.toml` (88.5 minutes by their run folders, trip 23.7 of them), and ended SIGNOFF OPEN with only model_agreement open. 2 cores would need about 45 minutes.
+- With the model bench and its fault added, the CI run of commit e6238e3 took 852 s and 86.7 CPU minutes, 678 s of it the 94 runs of `signoff/ramis.toml` and 71 s its two faults, and ended SIGNOFF PASS.
 
 ## Deep-dip margins were the timers' delay
 

@@ -61,7 +61,7 @@ The process spread of V_fall at DC, over the three corners at the same temperatu
 
 At tt the model's DC thresholds at 0, 27 and 70 C are 0.9934, 0.9979 and 0.9968 V, a spread of 4.6 mV. The trip bench on the same circuit (`signoff sim` of trip at tt, extracted core) gives 0.9920, 0.9967 and 0.9963 V, a spread of 4.8 mV, and about 1 mV lower throughout by the decision delay.
 
-The mismatch σ of 8.4 mV at tt agrees with the 8.8 mV of the whole circuit over 30 samples of the trip bench in the CI run of commit ba7c7fa (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
+The mismatch σ of 8.4 mV at tt agrees with the 8.8 mV of the whole circuit over 30 samples of the trip bench in the CI runs of commits ba7c7fa and e6238e3 (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
 
 The bench takes 72 s wall and 72 s of CPU at tt on one core (`make model`), about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
 
