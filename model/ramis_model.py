@@ -144,16 +144,21 @@ CONTROL_START = ".control\nset wr_singlescale\nset wr_vecnames\n"
 
 # BLOCK DECKS
 
-def reference_curves(simulator, temperatures):
-    """vref against the supply at each temperature, loaded by the comparator as in the macro."""
+def supply_sweeps(name, vectors, temperatures):
+    """Control lines of one DC supply sweep at each temperature, and the tables they write."""
     low, high, step = SUPPLY_SWEEP
     control = CONTROL_START
     for temperature in temperatures:
         control += (f"option temp={temperature}\ndc vsup {low} {high} {step}\n"
-                    f"wrdata reference_{temperature:g}.txt v(vref)\n")
+                    f"wrdata {name}_{temperature:g}.txt {vectors}\n")
+    return control, [f"{name}_{temperature:g}.txt" for temperature in temperatures]
+
+
+def reference_curves(simulator, temperatures):
+    """vref against the supply at each temperature, loaded by the comparator as in the macro."""
+    control, outputs = supply_sweeps("reference", "v(vref)", temperatures)
     body = ("vsup sup 0 {vdd}\nrsup sup vdd 10\nxref vdd 0 vref ramis_ref\n"
             f".include {ROOT}/benches/cmp_load.inc\n{control}.endc")
-    outputs = [f"reference_{temperature:g}.txt" for temperature in temperatures]
     paths = simulator.run("reference", "RAMIS model, reference against supply and temperature", body, outputs)
     curves = {}
     for temperature, path in zip(temperatures, paths):
@@ -164,16 +169,11 @@ def reference_curves(simulator, temperatures):
 
 def divider_curves(simulator, temperatures):
     """Taps against the supply with ok high and low, at each temperature."""
-    low, high, step = SUPPLY_SWEEP
-    control = CONTROL_START
-    for temperature in temperatures:
-        control += (f"option temp={temperature}\ndc vsup {low} {high} {step}\n"
-                    f"wrdata divider_{temperature:g}.txt v(tap_high) v(tap_low)\n")
-    # ok follows the supply, as the Schmitt output does in the macro
-    body = ("vsup sup 0 {vdd}\nrsup sup vdd 10\neok ok_high 0 vdd 0 1\n"
-            "xhigh vdd 0 0 ok_high tap_high ramis_div\nxlow vdd 0 0 0 tap_low ramis_div\n"
+    control, outputs = supply_sweeps("divider", "v(tap_high) v(tap_low)", temperatures)
+    # ok at the supply, as the output stage drives it in the macro
+    body = ("vsup sup 0 {vdd}\nrsup sup vdd 10\n"
+            "xhigh vdd 0 0 vdd tap_high ramis_div\nxlow vdd 0 0 0 tap_low ramis_div\n"
             f"{control}.endc")
-    outputs = [f"divider_{temperature:g}.txt" for temperature in temperatures]
     paths = simulator.run("divider", "RAMIS model, divider taps against supply and temperature", body, outputs)
     curves = {}
     for temperature, path in zip(temperatures, paths):
