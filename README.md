@@ -25,7 +25,7 @@ RAMIS contains no synthesised logic. Its timers, low-supply hold and output gati
 
 ## Results
 
-The figures below come from the CI run of commit e6238e3 (a clean clone, `bash .ci/run` with an empty HOME), which took 852 s on 8 cores and 86.7 minutes of CPU (5164 s user, 36 s system), of which `signoff run signoff/ramis.toml` took 678 s for its rows and 71 s for its two planted faults. All three configurations end SIGNOFF PASS. The circuit is that of the earlier CI run of commit ba7c7fa, and every figure that both runs give is the same to the last digit printed. The CI run of commit e598674, after a rework of the model's deck writing, gave every figure again (model_agreement 0.162956 against 0.162954 mV) and SIGNOFF PASS, in 930 s and 97 CPU minutes on a busier machine. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). The open item is listed in `signoff/pending` with its reason.
+The figures below come from the CI run of commit e6238e3 (a clean clone, `bash .ci/run` with an empty HOME), which took 852 s on 8 cores and 86.7 minutes of CPU (5164 s user, 36 s system), of which `signoff run signoff/ramis.toml` took 678 s for its rows and 71 s for its two planted faults. All three configurations end SIGNOFF PASS. The circuit is that of the earlier CI run of commit ba7c7fa, and every figure that both runs give is the same to the last digit printed. The CI run of commit e598674, after a rework of the model's deck writing, gave every figure again (model_agreement 0.162956 against 0.162954 mV) and SIGNOFF PASS, in 930 s and 97 CPU minutes. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). The open item is listed in `signoff/pending` with its reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
