@@ -182,20 +182,7 @@ def divider_curves(simulator, temperatures):
     return curves
 
 
-SCHMITT_LOAD = """* ramis_out's Schmitt input on out
-xsp1 sp out vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsp2 sx out sp vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn2 sx out sn 0 sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsn1 sn out 0 0 sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xspf sp sx 0 vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xsnf sn sx vdd 0 sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-cwire_out out 0 3f
-"""
-
-OKRAW_STAGE = """* the inverter after the Schmitt
-xso1 okraw sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xso2 okraw sx 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-"""
+SCHMITT_LOAD = f".include {ROOT}/benches/schmitt_load.inc\n"
 
 
 def comparator_offsets(simulator, supply, level):
@@ -267,7 +254,7 @@ def decision_delays(simulator, supply, level, offset, offset_rise, slope_fall, s
     body = (f"vsup vdd 0 {supply:.6f}\nxbias vdd 0 0 pbias ramis_bias\nvinn inn 0 {level:.6f}\n"
             f"vinp inp 0 pwl(0 {top:.7f} {DELAY_SETTLE:.4g} {top:.7f} {fall_end:.6g} {bottom:.7f} "
             f"{rise_start:.6g} {bottom:.7f} {end - DELAY_SETTLE:.6g} {top:.7f} {end:.6g} {top:.7f})\n"
-            f"xcmp vdd 0 0 pbias inp inn out ramis_cmp\n{SCHMITT_LOAD}{OKRAW_STAGE}{CONTROL_START}"
+            f"xcmp vdd 0 0 pbias inp inn out ramis_cmp\n{SCHMITT_LOAD}{CONTROL_START}"
             f"tran 1u {end:.6g} 0 0.5u\nwrdata comparator_delay.txt v(vdd) v(inp) v(okraw)\n.endc")
     (path,) = simulator.run("comparator_delay", "RAMIS model, comparator decision on slow ramps", body,
                             ["comparator_delay.txt"])
@@ -320,24 +307,22 @@ def check_thermal_noise(frequency, density, resistance, temperature):
 
 # MISMATCH DECKS
 
+def operating_samples(simulator, name, instance, node, supply):
+    """One operating point of SAMPLES copies of a block, each drawing its own mismatch; node{index} of each."""
+    lines = [f"vsup vdd 0 {supply:.6f}"] + [instance.format(index=index) for index in range(SAMPLES)]
+    columns = [f"v({node}{index})" for index in range(SAMPLES)]
+    body = "\n".join(lines) + f"\n{CONTROL_START}op\nwrdata {name}_samples.txt {' '.join(columns)}\n.endc"
+    (path,) = simulator.run(f"{name}_mismatch", f"RAMIS model, {name} mismatch samples", body,
+                            [f"{name}_samples.txt"], mismatch=True)
+    return sample_values(path, columns)
+
+
 def reference_mismatch(simulator, supply):
-    lines = [f"vsup vdd 0 {supply:.6f}"]
-    lines += [f"xref{index} vdd 0 vref{index} ramis_ref" for index in range(SAMPLES)]
-    names = " ".join(f"v(vref{index})" for index in range(SAMPLES))
-    body = "\n".join(lines) + f"\n{CONTROL_START}op\nwrdata reference_samples.txt {names}\n.endc"
-    (path,) = simulator.run("reference_mismatch", "RAMIS model, reference mismatch samples", body,
-                            ["reference_samples.txt"], mismatch=True)
-    return sample_values(path, [f"v(vref{index})" for index in range(SAMPLES)])
+    return operating_samples(simulator, "reference", "xref{index} vdd 0 vref{index} ramis_ref", "vref", supply)
 
 
 def divider_mismatch(simulator, supply):
-    lines = [f"vsup vdd 0 {supply:.6f}"]
-    lines += [f"xdiv{index} vdd 0 0 vdd tap{index} ramis_div" for index in range(SAMPLES)]
-    names = " ".join(f"v(tap{index})" for index in range(SAMPLES))
-    body = "\n".join(lines) + f"\n{CONTROL_START}op\nwrdata divider_samples.txt {names}\n.endc"
-    (path,) = simulator.run("divider_mismatch", "RAMIS model, divider mismatch samples", body,
-                            ["divider_samples.txt"], mismatch=True)
-    return sample_values(path, [f"v(tap{index})" for index in range(SAMPLES)])
+    return operating_samples(simulator, "divider", "xdiv{index} vdd 0 0 vdd tap{index} ramis_div", "tap", supply)
 
 
 def comparator_mismatch(simulator, supply, level):

@@ -20,8 +20,8 @@ Each deck is written into the run folder and run by ngspice on one thread.
 |---|---|---|
 | reference | ramis_ref loaded by ramis_bias, ramis_div and ramis_cmp as in ref_line, DC from 0.85 to 1.15 V at 0, 27 and 70 C | vref, its line sensitivity and temperature slope |
 | divider | two ramis_div, ok at vdd and at 0, the same sweep | c Vbe, k_high, k_low |
-| comparator | ramis_cmp with ramis_bias and the Schmitt input of ramis_out, inp swept past inn at vref, both ways | Vos, Vos_rise |
-| comparator_delay | the same with the inverter after the Schmitt, inp ramped down and up at the tap's slope | decision delays |
+| comparator | ramis_cmp with ramis_bias, loaded by the Schmitt input of ramis_out and the inverter after it (`benches/schmitt_load.inc`, as in cmp_alone), inp swept past inn at vref, both ways | Vos, Vos_rise |
+| comparator_delay | the same, inp ramped down and up at the tap's slope | decision delays |
 | comparator_noise | the same at the high-gain point before the falling decision | input-referred noise and the response shape |
 | input_noise | the reference deck at V_fall | noise of vref and of the tap, and the tap's impedance |
 | reference_mismatch, divider_mismatch, comparator_mismatch | 30 instances of each block in one deck | σ(vref), σ(tap), σ(Vos) |
