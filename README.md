@@ -25,7 +25,7 @@ RAMIS contains no synthesised logic. Its timers, low-supply hold and output gati
 
 ## Results
 
-The figures below come from the CI run of commit e6238e3 (a clean clone, `bash .ci/run` with an empty HOME), which took 852 s on 8 cores and 86.7 minutes of CPU (5164 s user, 36 s system), of which `signoff run signoff/ramis.toml` took 678 s for its rows and 71 s for its two planted faults. All three configurations end SIGNOFF PASS. The circuit is that of the earlier CI run of commit ba7c7fa, and every figure that both runs give is the same to the last digit printed. The CI run of commit e598674, after a rework of the model's deck writing, gave every figure again (model_agreement 0.162956 against 0.162954 mV) and SIGNOFF PASS, in 930 s and 97 CPU minutes. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). The open item is listed in `signoff/pending` with its reason.
+The figures below come from the CI run of commit e6238e3 (a clean clone, `bash .ci/run` with an empty HOME), which took 852 s on 8 cores and 86.7 minutes of CPU (5164 s user, 36 s system), of which `signoff run signoff/ramis.toml` took 678 s for its rows and 71 s for its two planted faults. All three configurations end SIGNOFF PASS. The circuit is that of the earlier CI run of commit ba7c7fa, and every figure that both runs give is the same to the last digit printed. The CI runs of commits e598674 and d77698c, after reworks of the model's deck writing, gave every figure again (model_agreement 0.162956 against 0.162954 mV) and SIGNOFF PASS, in 930 s and 97 CPU minutes, and in 804 s and 83.7 CPU minutes (4991 s user, 33 s system) in a clone with nothing beside it. Every whole-circuit row simulates the extracted netlists of ramis_ref (its fingers grouped as the schematic's instances) and ramis_cmp, and the schematics of ramis_bias, ramis_div and ramis_out. Each figure is the worst over the corners that the row covers (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C, with 0, 27 and 70 C at each corner for the threshold rows, and 30 mismatch samples at tt). The open item is listed in `signoff/pending` with its reason.
 
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
@@ -79,34 +79,34 @@ Over 0 to 70 C the threshold moves by 12.2 mV at ss_cold, 4.8 mV at tt and 4.2 m
 
 ### Sign-off cost
 
-Each bench's runs in `signoff run signoff/ramis.toml` of the CI run above, in minutes of one core from the run folders' times. A bench that is added or grows lands with its line here.
+Each bench's runs in `signoff run signoff/ramis.toml` of the CI run of commit d77698c, in minutes of one core from the run folders' times (the model from its own folder). A bench that is added or grows lands with its line here.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| trip | 39 | 27.7 | 0.8 (tt, sample 16) |
-| function | 4 | 6.9 | 1.8 (tt) |
-| cmp_stability | 3 | 5.7 | 2.1 (ff_hot) |
-| deep_dip_150 | 2 | 4.8 | 2.5 (tt, 70 C) |
-| deep_dip_300 | 2 | 4.7 | 2.3 (ss_cold) |
-| deep_dip_450 | 2 | 4.6 | 2.4 (tt, 70 C) |
-| wakeup | 3 | 4.1 | 1.4 (ff_hot) |
-| ripple | 3 | 3.9 | 1.3 (ff_hot) |
-| dip | 3 | 3.6 | 1.2 (ss_cold) |
-| powerup_10ms | 3 | 3.4 | 1.1 (tt) |
-| plateau | 4 | 2.9 | 0.7 (tt, 70 C) |
-| hold_release | 2 | 2.8 | 1.5 (ss_cold, 70 C) |
-| cs_drag | 3 | 2.7 | 0.9 (ff_hot) |
-| powerup_mid | 3 | 1.9 | 0.7 (ss_cold) |
+| trip | 39 | 23.5 | 0.6 (tt, 70 C) |
+| function | 4 | 7.1 | 1.9 (tt) |
+| cmp_stability | 3 | 5.6 | 2.0 (ff_hot) |
+| deep_dip_150 | 2 | 4.7 | 2.4 (tt, 70 C) |
+| wakeup | 3 | 4.5 | 1.5 (ff_hot) |
+| deep_dip_300 | 2 | 4.3 | 2.2 (tt, 70 C) |
+| deep_dip_450 | 2 | 4.3 | 2.2 (tt, 70 C) |
+| powerup_10ms | 3 | 3.7 | 1.3 (ss_cold) |
+| ripple | 3 | 3.7 | 1.3 (ff_hot) |
+| dip | 3 | 3.5 | 1.2 (ss_cold) |
+| hold_release | 2 | 2.7 | 1.4 (ss_cold, 70 C) |
+| plateau | 4 | 2.6 | 0.7 (ff_hot) |
+| cs_drag | 3 | 2.5 | 0.9 (ff_hot) |
+| powerup_mid | 3 | 2.1 | 0.7 (ss_cold) |
 | powerup_100us | 3 | 1.4 | 0.5 (tt) |
-| model | 1 | 1.2 | 1.2 (tt) |
+| model | 1 | 1.1 | 1.1 (tt) |
+| detect | 3 | 1.1 | 0.4 (ss_cold) |
 | ref_start | 3 | 1.1 | 0.4 (ff_hot) |
-| detect | 3 | 1.1 | 0.4 (tt) |
 | idd | 1 | 0.5 | 0.5 (tt) |
 | bias_start | 4 | 0.3 | 0.1 (ss_cold, 1.26 V) |
 | ref_line | 3 | 0.0 | 0.0 |
-| all | 94 | 85.2 | |
+| all | 94 | 80.3 | |
 
-The two fault runs (the bias fault on function_typical, the divider's hysteresis switch on model_agreement, both at tt) took 71 s more, and the two drawn-block configurations about 1.5 minutes together.
+The two fault runs (the bias fault on function_typical, the divider's hysteresis switch on model_agreement, both at tt) took 65 s more, and the two drawn-block configurations about 1 minute together.
 
 ## Ports
 
@@ -166,7 +166,7 @@ make function   # the drawn core, then the whole circuit at typical: thresholds 
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (72 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of e6238e3, its model run and an idd sweep of the same circuit, both on the extracted ramis_ref and ramis_cmp, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes about 14 minutes and 87 minutes of CPU, most of it the whole-circuit configuration, so 2 cores need about 45 minutes (the CI run above). `make function` runs four whole-circuit decks one after the other, about 5 minutes.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (72 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of e6238e3, its model run and an idd sweep of the same circuit, both on the extracted ramis_ref and ramis_cmp, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it takes 13 to 16 minutes and 84 to 97 minutes of CPU (the CI runs above), most of it the whole-circuit configuration, so 2 cores need about 45 to 50 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
 
 ## Layout of the repository
 
