@@ -1,8 +1,9 @@
 CONFIG := signoff/ramis.toml
-CONFIGS := signoff/ramis_ref.toml signoff/ramis_cmp.toml signoff/ramis.toml
+CONFIGS := signoff/ramis_ref.toml signoff/ramis_cmp.toml signoff/ramis_bias.toml signoff/ramis_div.toml \
+	signoff/ramis_out.toml signoff/ramis.toml signoff/ramis_macro.toml
 SIM := signoff sim $(CONFIG)
-CORE := ramis_ref ramis_cmp
-GDS := $(CORE:%=build/gds/%.gds)
+DRAWN := $(sort $(patsubst layout/%.py,%,$(wildcard layout/ramis_*.py)))
+GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: function check test gds rules signoff vth-sweep vfall-plot crossings layout-plots datasheet-plots model model-corners
@@ -29,8 +30,10 @@ check:
 test:
 	python3 -m pytest -q tests
 
-# drawn core
+# drawn blocks
 gds: $(GDS)
+
+build/gds/ramis_div.gds: tools/write_divider.py
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) $<
@@ -46,7 +49,7 @@ rules: $(GDS)
 	python3 tools/layout_rules.py $(GDS)
 
 layout-plots: $(GDS)
-	for cell in $(CORE); do python3 layout/plot.py --cell $$cell || exit 1; done
+	for cell in $(DRAWN); do python3 layout/plot.py --cell $$cell || exit 1; done
 
 # every configuration, each run to its verdict
 signoff: $(GDS) build/extracted/ramis_ref.spice

@@ -12,6 +12,8 @@ POWERUP_START_V = 0.6  # the specification's power-up row starts here
 AGREEMENT_V = 2e-3  # a threshold the deck echoes against the same one read from its triangle run
 PLATEAU_BELOW_V = 0.020  # plateau and wake-up level under the falling threshold
 LEVEL_TOLERANCE_V = 1e-3  # a supply level the deck set against the waveform
+HOLD_RELEASE_MIN_V = 0.65  # rst_n of ramis_out alone must not rise below this supply
+HOLD_FLOOR_V = 0.1  # below this supply rst_n is not read; high there counts as a release here
 
 
 class MeasureError(Exception):
@@ -376,6 +378,48 @@ def hold_release(folder, events, triangle):
             "ramps": len(releases)}
 
 
+def out_releases(folder, events):
+    """First release of rst_n on each ramp the deck lists as 'ramp = rise pd pd_end stop'.
+
+    Ramp N is read from rampN.txt. The comparator input reads supply good throughout, so only the
+    hold and the timers keep rst_n low. A release below HOLD_RELEASE_MIN_V, or one during the pd
+    pulse, is wrong, and rst_n must be released again by the end of the run.
+    """
+    ramps = events.get("ramp")
+    if not ramps:
+        raise MeasureError("the deck lists no ramps")
+    results = []
+    for number, values in enumerate(ramps, start=1):
+        if len(values) != 4 or not 0 < values[0] < values[1] < values[2] < values[3]:
+            raise MeasureError(f"ramp {values} is not 'rise pd pd_end stop'")
+        rise, pd, pd_end, stop = values
+        wave = read_wave(os.path.join(folder, f"ramp{number}.txt"))
+        time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
+        if time[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"the {1e6 * rise:g} us ramp stops at {time[-1]:g} s, before {stop:g} s")
+        edges = logic_edges(time, rst_n, vdd, min_supply=HOLD_FLOOR_V)
+        rises = [when for when, rising in edges if rising]
+        floor = first_crossing(time, vdd, HOLD_FLOOR_V, rising=True)
+        if is_released(time, rst_n, vdd, floor):
+            rises.insert(0, floor)
+        if not rises:
+            raise MeasureError(f"rst_n never releases on the {1e6 * rise:g} us ramp")
+        release_v = interpolate(time, vdd, rises[0])
+        wrong = sum(1 for when in rises if interpolate(time, vdd, when) < HOLD_RELEASE_MIN_V)
+        wrong += len([when for when in rises if pd <= when <= pd_end]) + int(is_released(time, rst_n, vdd, pd_end))
+        if not is_released(time, rst_n, vdd, stop):
+            raise MeasureError(f"rst_n is not released at the end of the {1e6 * rise:g} us ramp's run")
+        results.append({"rise": rise, "release_v": release_v, "wrong": wrong})
+    return results
+
+
+def out_hold(folder, events):
+    """Lowest first release of rst_n over the ramps, and the wrong releases of every ramp."""
+    results = out_releases(folder, events)
+    return {"release_v": min(result["release_v"] for result in results),
+            "releases": sum(result["wrong"] for result in results), "ramps": len(results)}
+
+
 def detect(wave, events):
     time, vdd, rst_n = wave["time"], column(wave, "v(vdd)"), column(wave, "v(rst_n)")
     step = event(events, "t_step")
@@ -543,16 +587,19 @@ FIGURES = {
     "ripple": ripple,
     "cmp_alone": cmp_alone,
     "hold_release": hold_release,
+    "out_hold": out_hold,
 }
 
 
 TRIANGLE_RUNS = {"dip", "deep_dip", "plateau", "wakeup", "function"}  # also read the deck's first run, triangle.txt
-RAMP_RUNS = {"hold_release"}  # one waveform for each ramp, rampN.txt, and no wave.txt
+RAMP_RUNS = {"hold_release", "out_hold"}  # one waveform for each ramp, rampN.txt, and no wave.txt
 
 
 def inputs(kind, folder):
     if kind in RAMP_RUNS:
         events = read_events(os.path.join(folder, "events.txt"))
+        if kind == "out_hold":
+            return folder, events
         return folder, events, read_wave(os.path.join(folder, "triangle.txt"))
     wave = read_wave(os.path.join(folder, "wave.txt"))
     events = read_events(os.path.join(folder, "events.txt"))
@@ -590,6 +637,10 @@ def main(argv):
     if argv[1] == "hold_release":
         for release in hold_releases(*inputs("hold_release", folder))[1]:
             print(f"# {1e6 * release['rise']:g} us ramp: hold released at {release['release_v']:.4f} V")
+    if argv[1] == "out_hold":
+        for result in out_releases(*inputs("out_hold", folder)):
+            print(f"# {1e6 * result['rise']:g} us ramp: rst_n first released at {result['release_v']:.4f} V, "
+                  f"{result['wrong']} wrong releases")
     if argv[1] == "function":
         for when, rising, level in reset_events(read_wave(os.path.join(folder, "wave.txt"))):
             print(f"# rst_n {'released' if rising else 'asserted'} at {1e3 * when:.4f} ms, vdd {level:.4f} V")

@@ -1,20 +1,22 @@
 .subckt ramis_out vdd vss pd pbias cmp ok rst_n sleep
 * LOW-SUPPLY HOLD
-* Three PMOS diodes carry the zero-VGS leakage of xhsink, so hsense rises once vdd passes about three
-* Vsg at that current, and xhn then pulls holdx down against the pull-ups.
+* Two PMOS diodes carry the zero-VGS leakage of xhsink, so hsense rises once vdd passes about two
+* Vsg at that current, and the xhn stack then pulls holdx down against the pull-ups.
 * 1u/2u: the diode stack
 xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhd2 hd1 hd2 hd2 hd1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhd3 hd2 hsense hsense hd2 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 2.3u/1u: zero-VGS sink; a wider sink raises the release voltage
 xhsink hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
-* The weak pull-up is gated from hd2, two diodes below vdd, so it draws about 3 nA at rest where an
-* inverter gated from hsense drew 20 nA. Alone it asserts the hold again at 0.58 to 0.66 V on a
-* falling supply.
-* 0.15u/10u: two in series
-xhw1 vdd hd2 hw1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhw2 hw1 hd2 holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The weak pull-up is gated from hsense, two diodes below vdd at rest, so it draws about 1 nA at
+* tt and 6 nA at ff_hot there. Below about 0.4 V hsense sits at vss, and its full VSG must outrun
+* the pull-down's zero-VGS leakage, so the hold is asserted from about 0.12 V on a slow ramp. Alone
+* it asserts the hold again at 0.57 to 0.68 V on a falling supply (DC, corners, 0 to 70 C).
+* 0.15u/10u: four in series, as it rests against the pull-down
+xhw1 vdd hsense hw1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhw2 hw1 hsense hw2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhw3 hw2 hsense hw3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhw4 hw3 hsense holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * The strong pull-up is on while the wake-up timer is held or running and pd is low, so holdx
 * follows a fast edge from the first tenths of a volt, and is off at rest and in power-down. It
 * sets the release, at 0.73 to 0.96 V on 10 us to 10 ms ramps over the corners and 0 to 70 C
@@ -28,8 +30,12 @@ xhl1 hs1 vss hs2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 xhl2 hs2 vss hs3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15u/1u: short, a small gate on hsense
 xhp hs3 hsense holdx vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/2u: pull-down
-xhn holdx hsense vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.13u: three in series. The short device's halo threshold keeps its zero-VGS leakage far
+* under the weak pull-up at low supply; a single 0.3u/2u one leaked 49 pA at tt and 0.2 V and
+* held holdx low up to 0.44 V on a 10 ms ramp.
+xhn1 holdx hsense hn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn2 hn1 hsense hn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn3 hn2 hsense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Assert the hold at a fast power-up as well. The stack capacitance drags hsense up with the edge,
 * so hsense is loaded and holdx is lifted with the supply. Larger capacitors delay the release on
 * 10 to 100 us ramps at ss, where the stack carries tens of pA.
@@ -51,70 +57,76 @@ xkp kill vdd mem mem sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * 0.3u/10u thick oxide: 4 nA at 0.5 to 0.65 V over corners and 50 to 150 nA at 0.85 V, so only
 * a fall below the operating range escapes it. A thin-oxide device here carries mem down to 0.25 V.
 xkn kill vdd vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/0.5u: discharge hsense and the timers
-xkh hsense kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkr rcap kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xkw wcap kill vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.13u: discharge hsense and the timers
+xkh hsense kill vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkr rcap kill vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xkw wcap kill vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * full-swing hold
 * 0.15u/2u: long, holdx moves with the supply
 xhb1 holdb holdx vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhb2 holdb holdx vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.5u: drives the timer resets and the rst_n pull-down gate
+* drives the timer resets and the rst_n pull-down gate
 xhh1 hold holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhh2 hold holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhh2 hold holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WAKE-UP TIMER
 * Reset by pd, by the hold and by the comparator reading "supply low" (sx high), so reset is
 * released only after the comparator has read "good" for the whole timer.
-* 0.3u/0.5u: small logic, L against leakage
-xwn1 wresetb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwn2 wresetb hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwn3 wresetb sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.5u PMOS and 0.3u/0.13u NMOS: small logic. The kit's short NMOS has the higher threshold
+* (halo), so off at ff and 70 C it leaks 0.29 nA where a 0.3u/0.5u one leaks 3.2 nA.
+xwn1 wresetb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwn2 wresetb hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwn3 wresetb sx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwp1 wr1 pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwp2 wr2 hold wr1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwp3 wresetb sx wr2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwr1 wreset wresetb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * 1u/4u: the unit bias source, about 10 nA at tt
 xwsrc wcap pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.3u/1u: discharges the capacitor in tens of ns, and leaks little against 7 nA
-xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 63 fF beside about 20 fF of gates: 4.5 us at tt and 7 us at ss_cold, counted from the comparator's decision
-xwcap wcap vss cap_cmim w=6.5u l=6.5u
+* 0.3u/0.13u: discharges the capacitor in a few ns, and leaks little against 7 nA
+xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 54 fF beside about 20 fF of gates: about 4 us at tt and 6.2 us at ss_cold, counted from the comparator's decision
+xwcap wcap vss cap_cmim w=6u l=6u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xwi1 wdn wcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xwi2 wdn wcap vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.5u: small logic
+* small logic
 xwd1 wdone wdn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xwd2 wdone wdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xwd2 wdone wdn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * READY TIMER
-* A copy of one M3 unit leaks at zero VGS with its source at vss, and a PMOS mirror charges the
-* capacitor with that current up to vdd. The timer then follows the reference's own leakage at
-* every corner without the body effect that stalls a source-tied copy near mid-supply.
-* 10u/2u: one unit of the reference's M3
-xrleak rmir vss vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 1u/4u: mirror diode and output, long for matching at leakage currents
+* A quarter-width copy of the reference's M3, M4 and M5 stack leaks at zero VGS, and a 1 : 4 PMOS
+* mirror charges the capacitor with that current up to vdd. The cascodes hold the copy's drain near
+* 45 mV, as in the reference, so DIBL does not multiply its current. Its source is at vss, without
+* the body effect that stalls a source-tied copy near mid-supply, so it leaks 2 to 3 times the
+* reference's own unit.
+* 2.5u/2u: a quarter of an M3 unit
+xrl3 rl3 vss vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* 10.75u/2u: M4 and M5 at the reference's 4.3 times the M3 width
+xrl4 rl4 vss rl3 vss sg13_lv_nmos w=10.75u l=2u ng=1 as=3.655p ad=3.655p ps=22.18u pd=22.18u
+xrl5 rmir rl3 rl4 vss sg13_lv_nmos w=10.75u l=2u ng=1 as=3.655p ad=3.655p ps=22.18u pd=22.18u
+* 1u/4u and 4u/4u: mirror diode and output, long for matching at leakage currents
 xrmd rmir rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrmo rcap rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.3u/1u: reset by the hold only; leaks far less than the mirror output
-xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 90 fF: longer than the reference's own start at every corner
-xrcap rcap vss cap_cmim w=7.8u l=7.8u
+xrmo rcap rmir vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.3u/0.13u: reset by the hold only; leaks far less than the mirror output
+xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 50 fF: longer than the reference's own start at every corner
+xrcap rcap vss cap_cmim w=5.75u l=5.75u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xri2 rdn rcap vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * rdone = not (rdn or hold)
-* 0.3u/0.5u: small logic
+* small logic
 xrd1 rd1 hold vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xrd3 rdone rdn rd1 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrd2 rdone rdn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrd4 rdone hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd2 rdone rdn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrd4 rdone hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SCHMITT INPUT
 * Levels on cmp, the cell alone with cmp ramped slowly, 0 to 70 C (rising, falling):
@@ -133,28 +145,28 @@ xsn1 sn cmp vss vss sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u 
 * 0.15u/1u: feedback, sets the spread of the two levels
 xspf sp sx vss vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xsnf sn sx vdd vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.5u: small logic
+* small logic
 xso1 okraw sx vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xso2 okraw sx vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xso2 okraw sx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * COMPARATOR HOLD
 * sleep = not (pdb and rdone): the comparator stays in its "supply low" state through power-down,
 * the hold and the ready timer, so it reads "good" only by deciding.
-* 0.3u/0.5u: small logic
+* small logic
 xsl1 pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsl2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsl3 sleep pdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xsl4 sleep rdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsl5 sleep pdb sl1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsl6 sl1 rdone vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl5 sleep pdb sl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsl6 sl1 rdone vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * OK GATING
 * okn = not (okraw and wdone and rdone and holdb)
-* 0.3u/0.5u: small logic, L against leakage
-xa1 okn okraw na1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xa2 na1 wdone na2 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xa3 na2 rdone na3 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xa4 na3 holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* small logic
+xa1 okn okraw na1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa2 na1 wdone na2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa3 na2 rdone na3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xa4 na3 holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xa5 okn okraw vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xa6 okn wdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xa7 okn rdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -164,16 +176,16 @@ xa8 okn holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.2
 * ok = okraw and rdone and holdb. The wake-up timer is left out, so the tap switches on the
 * comparator's own decision. Waiting for the timer let supply noise at the rising threshold
 * toggle the comparator, and each toggle restarted the timer.
-* 0.3u/0.5u: small logic, L against leakage
-xh1 hysn okraw nh1 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xh2 nh1 rdone nh2 vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xh3 nh2 holdb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* small logic
+xh1 hysn okraw nh1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh2 nh1 rdone nh2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xh3 nh2 holdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xh4 hysn okraw vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xh5 hysn rdone vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xh6 hysn holdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/0.5u: drives the hysteresis switch gate in the divider
+* drives the hysteresis switch gate in the divider
 xok1 ok hysn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xok2 ok hysn vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xok2 ok hysn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * RESET DRIVER
 * rst_n = not (okn or hold); the hold NMOS is the low-supply pull-down
