@@ -382,8 +382,9 @@ def out_releases(folder, events):
     """First release of rst_n on each ramp the deck lists as 'ramp = rise pd pd_end stop'.
 
     Ramp N is read from rampN.txt. The comparator input reads supply good throughout, so only the
-    hold and the timers keep rst_n low. A release below HOLD_RELEASE_MIN_V, or one during the pd
-    pulse, is wrong, and rst_n must be released again by the end of the run.
+    hold and the timers keep rst_n low. A release below HOLD_RELEASE_MIN_V is wrong, and so is a pd
+    pulse through which rst_n is released or at whose end it is high, once for the pulse; rst_n must
+    be released again by the end of the run.
     """
     ramps = events.get("ramp")
     if not ramps:
@@ -406,7 +407,8 @@ def out_releases(folder, events):
             raise MeasureError(f"rst_n never releases on the {1e6 * rise:g} us ramp")
         release_v = interpolate(time, vdd, rises[0])
         wrong = sum(1 for when in rises if interpolate(time, vdd, when) < HOLD_RELEASE_MIN_V)
-        wrong += len([when for when in rises if pd <= when <= pd_end]) + int(is_released(time, rst_n, vdd, pd_end))
+        through_pd = any(pd <= when <= pd_end for when in rises) or is_released(time, rst_n, vdd, pd_end)
+        wrong += int(through_pd)
         if not is_released(time, rst_n, vdd, stop):
             raise MeasureError(f"rst_n is not released at the end of the {1e6 * rise:g} us ramp's run")
         results.append({"rise": rise, "release_v": release_v, "wrong": wrong})

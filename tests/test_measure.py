@@ -926,3 +926,108 @@ def test_command_exits_nonzero_on_missing_input(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# OUTPUT STAGE HOLD AT POWER-UP
+
+def out_ramp(rise, release_v, top=1.2, pd_release_delay=20e-6, hold_from=0.0, pd_high=False, points=8001):
+    """ramis_out alone on a 0 to top ramp: rst_n low until the supply reaches release_v (None: never),
+    low through the pd pulse and for pd_release_delay after it. Below hold_from rst_n follows the supply."""
+    pd, pd_end = rise + 0.4e-3, rise + 0.45e-3
+    stop = pd_end + 0.1e-3
+    time = np.linspace(0, stop, points)
+    vdd = np.minimum(top * time / rise, top)
+    released = vdd >= (np.inf if release_v is None else release_v)
+    released &= (time < pd) | (time >= pd_end + pd_release_delay) | pd_high
+    released |= vdd < hold_from
+    columns = {"time": time, "v(vdd)": vdd, "v(pd)": np.where((time >= pd) & (time < pd_end), vdd, 0.0),
+               "v(rst_n)": np.where(released, vdd, 0.0)}
+    return columns, (rise, pd, pd_end, stop)
+
+
+def write_out_ramps(folder, ramps):
+    """ramps: (rise, release_v, options) for each ramp, in the deck's order."""
+    events = [("release_level", 0.5)]
+    for number, (rise, release_v, options) in enumerate(ramps, start=1):
+        columns, window = out_ramp(rise, release_v, **options)
+        write(folder, columns, [])
+        os.replace(folder / "wave.txt", folder / f"ramp{number}.txt")
+        events.append(("ramp", " ".join(f"{value:.9g}" for value in window)))
+    with open(folder / "events.txt", "w") as handle:
+        for name, value in events:
+            handle.write(f"{name} = {value}\n")
+
+
+def test_out_hold_known_answer(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {}), (10e-3, 0.90, {})])
+    figures = measure.measure("out_hold", tmp_path)
+    assert figures["release_v"] == pytest.approx(0.80, abs=2e-3)
+    assert figures["releases"] == 0
+    assert figures["ramps"] == 2
+
+
+def test_out_hold_lowest_release_in_either_order(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.90, {}), (10e-3, 0.70, {})])
+    assert measure.measure("out_hold", tmp_path)["release_v"] == pytest.approx(0.70, abs=2e-3)
+    write_out_ramps(tmp_path, [(100e-6, 0.70, {}), (10e-3, 0.90, {})])
+    assert measure.measure("out_hold", tmp_path)["release_v"] == pytest.approx(0.70, abs=2e-3)
+
+
+def test_out_hold_release_below_limit_counts_at_its_level(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {}), (10e-3, 0.30, {})])
+    figures = measure.measure("out_hold", tmp_path)
+    assert figures["release_v"] == pytest.approx(0.30, abs=2e-3)
+    assert figures["releases"] == 1
+
+
+def test_out_hold_that_never_asserts_is_caught(tmp_path):
+    # R31: the hold never asserts, so rst_n follows the supply from the first tenths of a volt
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {}), (10e-3, 0.80, {"hold_from": 0.5})])
+    figures = measure.measure("out_hold", tmp_path)
+    assert figures["release_v"] == pytest.approx(measure.HOLD_FLOOR_V, abs=2e-3)
+    assert figures["releases"] == 1
+
+
+def test_out_hold_release_through_pd_counts(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {"pd_high": True}), (10e-3, 0.80, {"pd_release_delay": -10e-6})])
+    assert measure.measure("out_hold", tmp_path)["releases"] == 2
+
+
+def test_out_hold_never_released_fails(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {}), (10e-3, None, {})])
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+
+
+def test_out_hold_missing_or_garbled_input_fails(tmp_path):
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {}), (10e-3, 0.90, {})])
+    (tmp_path / "ramp2.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {})])
+    wave = measure.read_wave(tmp_path / "ramp1.txt")
+    del wave["v(rst_n)"]
+    write(tmp_path, wave, [])
+    os.replace(tmp_path / "wave.txt", tmp_path / "ramp1.txt")
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {})])
+    (tmp_path / "events.txt").write_text("release_level = 0.5\nramp = 1e-4 6e-4 5e-4 7e-4\n")
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+    (tmp_path / "events.txt").write_text("release_level = 0.5\n")
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+    write_out_ramps(tmp_path, [(100e-6, 0.80, {})])
+    (tmp_path / "events.txt").write_text("release_level = 0.5\nramp = 1e-4 5e-4 5.5e-4 9e-4\n")
+    with pytest.raises(MeasureError):
+        measure.measure("out_hold", tmp_path)
+
+
+def test_out_hold_catches_the_unasserted_hold_of_a_transistor_run():
+    # out_hold.sp at tt on the output stage whose hold pull-down leaked past its weak pull-up (the
+    # cell before the low-supply hold repair in doc/failures.md), every 12th and 40th point kept with
+    # those around each logic edge: on the 10 ms ramp the hold never asserts and rst_n rises at 0.19 V
+    figures = measure.measure("out_hold", os.path.join(ROOT, "tests", "cases", "out_hold_unasserted"))
+    assert figures["release_v"] == pytest.approx(0.1916, abs=5e-3)
+    assert figures["releases"] == 1
