@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it and were given only the req
 plan. They worked concrete cases by hand and ran no simulation, so each severity below is theirs and
 each figure in the cases is an estimate. A second reading of the plan and the specification added
 cases S1 to S3, and a reading of the first complete circuit added R12 to R20, some of them measured at ss_cold.
-A third review, of the drawn core, added R21 to R25.
+A third review, of the drawn core, added R21 to R25. A fourth review, of the plan for the drawn macro, the
+trim and the 3.3 V threshold, added R26 to R33, and a fifth review, of the landed circuit, R34 to R36.
 Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The open ones are listed in
 ``signoff/pending``.
 
@@ -247,3 +248,87 @@ Every case that is fixed is covered by a bench of ``signoff/ramis.toml``. The op
        smaller. On ramps of 10 us to 10 ms the hold lets go at 0.73 to 0.96 V, at least 41.0 mV below
        the falling threshold at ss_cold, ss at 70 C, tt, tt at 70 C and ff_hot (signoff sim).
      - hold_release_margin
+   * - R26
+     - With the 3.3 V falling threshold at 2.80 V ± 140 mV and up to 140 mV of hysteresis, the rising
+       threshold can reach 2.99 V at ss_cold with mismatch, so a 3.3 V supply that settles at 2.97 V
+       never releases its reset.
+     - serious
+     - The 3.3 V threshold at 2.70 V ± 140 mV with 40 to 100 mV of hysteresis (architecture,
+       Revision 4).
+     - open: the 3.3 V threshold is later work, listed as ``threshold-3v3`` in ``signoff/pending``
+   * - R27
+     - A trim register reset by rst_n is cleared by a brown-out, so a part trimmed by three codes or
+       more can reset in a loop while the supply sits between its trimmed and untrimmed thresholds.
+     - serious
+     - An output por_n, low only while the low-supply hold is asserted, resets the trim register.
+     - open: the trim and por_n are later work, listed as ``trim-4bit`` in ``signoff/pending``
+   * - R28
+     - Trim segments in the bottom leg move the threshold as 1/R, so the steps run from 5.0 to 7.9 mV
+       and the range and the largest step cannot both pass at every corner.
+     - serious
+     - Trim segments in series with the hysteresis segment between the legs' junction and the tap,
+       where each adds a step linear in the code; the range written against each corner's code 0000.
+     - open: ``trim-4bit`` in ``signoff/pending``
+   * - R29
+     - Each trim step scales with the PTAT reference, so a code chosen at 27 C is off by −5.6 % of its
+       shift at 0 C and +8.9 % at 70 C, 13.5 mV in all against a ±10 mV row.
+     - serious
+     - The trimmed row at ±15 mV with ±10 mV as the aim, or steps that move c and 1/k together.
+     - open: ``trim-4bit`` in ``signoff/pending``
+   * - R30
+     - The trim and 3.3 V rows as written would take about 225 core-minutes against CI's 150.
+     - serious
+     - Thresholds at every code, temperature and sample from one DC deck of reference, divider and
+       comparator; transients only at the extreme codes and for event rows; each step measures its
+       CI cost before it lands.
+     - open: ``trim-4bit`` and ``threshold-3v3`` in ``signoff/pending``
+   * - R31
+     - A row on ramis_out with the comparator input at "supply low" keeps rst_n low whatever the hold
+       does, so a broken hold would pass.
+     - moderate
+     - benches/out_hold.sp drives the comparator input to "supply good" through 100 kΩ from the start,
+       so only the hold and the timers keep reset low, and prints the supply at the first release on
+       ramps of 100 us and 10 ms. The measurement is tested on a transistor run of the output stage
+       before its hold was mended (``tests/cases/out_hold_unasserted``), whose hold did not stay
+       asserted on the 10 ms ramp and released at 0.19 V; the test expects that release and a count
+       of 1.
+     - powerup_hold_extracted, ``tests/test_measure.py``
+   * - R32
+     - Signoff's extracted key asks for half of Magic's capacitance summed over the cell, which the
+       vdd and vss straps of a macro hold alone, so a grouped netlist could drop every signal net's
+       wiring and pass; committed wire loads would go stale.
+     - moderate
+     - A test that compares the grouped netlist with Magic's net by net on every signal net, and one
+       that compares each estimated wire load between blocks with the same net of the macro's
+       extraction.
+     - open: both need the macro's top cell, listed as ``wire-loads-by-net`` in ``signoff/pending``
+   * - R33
+     - A second comparator on the core's vref doubles its load, slows the reference start towards
+       270 us at ss_cold and couples a 3.3 V step into the 1.2 V threshold.
+     - moderate
+     - The 3.3 V channel has its own instance of ramis_ref.
+     - open: ``threshold-3v3`` in ``signoff/pending``
+   * - R34
+     - The ready timer's leakage copy ran at the full supply, where DIBL made it 5 to 5.8 times a
+       reference unit, 87 nA of the macro's 467.5 nA in power-down at ff_hot, with the weak hold
+       pull-up's crowbar and the logic's off leakage beside it.
+     - moderate
+     - The copy is a one-unit M3, M4, M5 stack at M3's drain voltage, the timer capacitor is resized
+       against reference_startup at ss_cold, the weak pull-up is gated from the sense node and the
+       hold's pull-down is a stack of three short devices. Figures and attempts are in
+       ``doc/failures.md``.
+     - idd_powerdown, idd_active, reference_startup, powerup rows, the datasheet's current table
+   * - R35
+     - The false-trip estimate holds device noise only, while rail noise reaches the comparator input
+       through the divider's speed-up capacitor, divided by about 3.
+     - moderate
+     - Add the rail's noise times the tap's and vref's transfer, state the rail noise assumed, and
+       give the largest rail noise for which the estimate stays below 1e-6.
+     - open: ``rail-noise-false-trip`` in ``signoff/pending``
+   * - R36
+     - With ``method=gear maxord=1`` in the configuration's options, a deck's ``method=trap`` stays
+       first order unless it also sets ``maxord=2``.
+     - note
+     - benches/cmp_alone.sp and ``signoff/ramis_cmp.toml`` set ``maxord=2``; any second-order trial
+       sets it too.
+     - comparator_stability_extracted
