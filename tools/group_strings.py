@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Write the rhigh strings of a Magic extraction back as pieces of series units.
 
-Magic writes each drawn rhigh strip as a device, with a net between each two strips. The kit's
-r3_cmc model gives every strip its own internal nodes, so the divider's 138 strips made each
-whole-circuit deck about twelve times slower. Here every run of strips in series, between nets that
+Magic writes each drawn rhigh strip as a device, with a net between each two strips, and each
+strip's body as a floating net. With the divider's 138 strips so written, the trip deck at tt took
+7.2 minutes where the schematic's takes 51 s; with the strips grouped but the bodies left floating
+it still ran past 4.5 minutes, and with both done as below it takes 51 s (signoff sim, 27 C). Here every run of strips in series, between nets that
 something other than two strips touches, becomes ceil(n / PIECE_UNITS) pieces of balanced size, as
 tools/write_divider.py writes the schematic. A piece keeps its strips' resistance with their
 contacts (tools/write_divider.py's fit) and their area, so the mismatch that scales with area is
@@ -12,10 +13,13 @@ place along the piece's resistance, so the sum of all capacitance stays; only th
 nets of one piece, which the piece shorts for capacitance, drops out.
 
 A dummy strip whose ends are on one net is dropped, and one with an end that nothing else touches is
-dropped with that end's capacitors moved to its other end, where the strip holds it at DC. Magic's
-floating nets (each strip's body, joined by capacitors alone) are kept as written. An npn13G2
-takes the schematic's instance parameters that Magic does not write (selft, the self-heating
-switch). Every other line is kept as Magic wrote it.
+dropped with that end's capacitors moved to its other end, where the strip holds it at DC. Magic
+writes each strip's body as a net of its own, joined to the rest by capacitors alone; the body is
+the strip, so its capacitors go half to each end of its own strip (body_strips finds which). Its
+share to the substrate, about 5 fF a 62 um strip, is then counted twice, as the kit's rhigh model
+carries the body's area and edge capacitance too: the string is a little slower than drawn. An
+npn13G2 takes the schematic's instance parameters that Magic does not write (selft, the
+self-heating switch). Every other line is kept as Magic wrote it.
 """
 import math
 import sys
