@@ -1,12 +1,15 @@
 .subckt ramis_out vdd vss pd pbias cmp ok rst_n sleep
 * LOW-SUPPLY HOLD
 * Two PMOS diodes carry the zero-VGS leakage of xhsink, so hsense rises once vdd passes about two
-* Vsg at that current, and the xhn stack then pulls holdx down against the pull-ups.
-* 1u/2u: the diode stack
-xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 2.3u/1u: zero-VGS sink; a wider sink raises the release voltage
-xhsink hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+* Vsg at that current, and the xhn stack then pulls holdx down against the pull-ups. At 1u/2u and
+* 2.3u/1u the stack ran on a few pA at ss_cold, hsense lagged the supply by a tenth of a volt on
+* ramps of up to 1 ms, and the hold let go at 0.98 V on 1 ms and not at all on 10 and 100 us.
+* 8u/2u: the diode stack, eight times the current of 1u/2u for the same drop
+xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 2 x 9.2u/1u: zero-VGS sink, eight times 2.3u/1u; a wider sink raises the release voltage
+xhsink1 hsense vss vss vss sg13_lv_nmos w=9.2u l=1u ng=1 as=3.128p ad=3.128p ps=19.08u pd=19.08u
+xhsink2 hsense vss vss vss sg13_lv_nmos w=9.2u l=1u ng=1 as=3.128p ad=3.128p ps=19.08u pd=19.08u
 
 * The weak pull-up is gated from hsense, two diodes below vdd at rest, so it draws about 1 nA at
 * tt and 6 nA at ff_hot there. Below about 0.4 V hsense sits at vss, and its full VSG must outrun
@@ -30,12 +33,19 @@ xhl1 hs1 vss hs2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 xhl2 hs2 vss hs3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15u/1u: short, a small gate on hsense
 xhp hs3 hsense holdx vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.13u: three in series. The short device's halo threshold keeps its zero-VGS leakage far
-* under the weak pull-up at low supply; a single 0.3u/2u one leaked 49 pA at tt and 0.2 V and
-* held holdx low up to 0.44 V on a 10 ms ramp.
-xhn1 holdx hsense hn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn2 hn1 hsense hn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn3 hn2 hsense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/0.25u: five in series. A single 0.3u/2u leaked 49 pA at tt and 0.2 V and held holdx low up
+* to 0.44 V on a 10 ms ramp. Three 0.3u/0.13u, whose halo threshold is higher, needed half the
+* supply on hsense against the strong pull-up at ss_cold and never let go on 10 and 100 us ramps;
+* four 0.3u/0.5u let rst_n of the cell alone rise at 0.627 V at ff_hot on a 10 ms ramp.
+xhn1 holdx hsense hn1 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn2 hn1 hsense hn2 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn3 hn2 hsense hn3 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn4 hn3 hsense hn4 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn5 hn4 hsense vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 40 fF from vdd: hsense follows a ramp of 10 to 100 us, where the diode stack's current lags it by
+* a tenth of a volt at ss_cold. Without it the hold let go at 1.01 V on a 10 us ramp at ss_cold
+* and 0 C; with 20 fF at 0.981 V at 70 C, 18 mV below the falling threshold.
+xhkick vdd hsense cap_cmim w=5.16u l=5.16u
 * Assert the hold at a fast power-up as well. The stack capacitance drags hsense up with the edge,
 * so hsense is loaded and holdx is lifted with the supply. Larger capacitors delay the release on
 * 10 to 100 us ramps at ss, where the stack carries tens of pA.
@@ -84,12 +94,13 @@ xwp3 wresetb sx wr2 vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1
 xwr1 wreset wresetb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwr2 wreset wresetb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* 1u/4u: the unit bias source, about 10 nA at tt
-xwsrc wcap pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2u/4u: twice the unit bias source, about 20 nA at tt while the timer runs
+xwsrc wcap pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.3u/0.13u: discharges the capacitor in a few ns, and leaks little against 7 nA
 xwrst wcap wreset vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 54 fF beside about 20 fF of gates: about 4 us at tt and 6.2 us at ss_cold, counted from the comparator's decision
-xwcap wcap vss cap_cmim w=6u l=6u
+* 40 fF beside about 20 fF of gates and 37 fF of wiring in the drawn cell. 54 fF from 1u/4u took
+* 8.5 us at ss_cold from the comparator's decision, and the wake-up 20.0 us in all.
+xwcap wcap vss cap_cmim w=5.2u l=5.2u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xwi1 wdn wcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -99,7 +110,7 @@ xwd1 wdone wdn vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.
 xwd2 wdone wdn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * READY TIMER
-* A quarter-width copy of the reference's M3, M4 and M5 stack leaks at zero VGS, and a 1 : 4 PMOS
+* A quarter-width copy of the reference's M3, M4 and M5 stack leaks at zero VGS, and a 1 : 8 PMOS
 * mirror charges the capacitor with that current up to vdd. The cascodes hold the copy's drain near
 * 45 mV, as in the reference, so DIBL does not multiply its current. Its source is at vss, without
 * the body effect that stalls a source-tied copy near mid-supply, so it leaks 2 to 3 times the
@@ -109,9 +120,11 @@ xrl3 rl3 vss vss vss sg13_lv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd
 * 10.75u/2u: M4 and M5 at the reference's 4.3 times the M3 width
 xrl4 rl4 vss rl3 vss sg13_lv_nmos w=10.75u l=2u ng=1 as=3.655p ad=3.655p ps=22.18u pd=22.18u
 xrl5 rmir rl3 rl4 vss sg13_lv_nmos w=10.75u l=2u ng=1 as=3.655p ad=3.655p ps=22.18u pd=22.18u
-* 1u/4u and 4u/4u: mirror diode and output, long for matching at leakage currents
+* 1u/4u and 8u/4u: mirror diode and output, long for matching at leakage currents. At 1 : 4 the
+* timer ran 469 us from the hold's release at ss_cold (out_hold, 100 us ramp), on the copy's
+* steady 18 pA; at 1 : 16 it had not ended 400 us after the ramp.
 xrmd rmir rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrmo rcap rmir vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrmo rcap rmir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.3u/0.13u: reset by the hold only; leaks far less than the mirror output
 xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 50 fF: longer than the reference's own start at every corner

@@ -9,8 +9,9 @@ OUT = ROOT / globals().get("out", "build/gds/ramis_out.gds")
 # CAPACITORS (MIM side in um)
 HOLD_CAP = 1.5  # xhcap
 LIFT_CAP = 2.5  # xhup
+KICK_CAP = 5.16  # xhkick
 MEMORY_CAP = 6.3  # xkc
-WAKE_CAP = 6.0  # xwcap
+WAKE_CAP = 5.2  # xwcap
 READY_CAP = 5.75  # xrcap
 TIMER_SLOT = 6.5  # room kept for either timer capacitor, so a new size moves nothing
 
@@ -39,11 +40,15 @@ OXIDE_SPACE = 1.5  # around the thick-oxide device
 
 NETS = [
     "cmp", "sleep", "ok", "rst_n", "pbias", "pd", "hold", "holdb", "holdx", "hsense", "kill", "mem",
-    "wcap", "wdone", "rcap", "rdone", "sx", "okraw", "okn", "hd1", "hn1", "hn2", "hw1", "hw2", "hw3",
+    "wcap", "wdone", "rcap", "rdone", "sx", "okraw", "okn", "hd1", "hn1", "hn2", "hn3", "hn4", "hw1",
+    "hw2", "hw3",
     "hs0", "hs1", "hs2", "hs3", "wresetb", "wreset", "wr1", "wr2", "wdn", "rl3", "rl4", "rmir", "rdn",
     "rd1", "sp", "sn", "pdb", "sl1", "na1", "na2", "na3", "hysn", "nh1", "nh2", "dr1", "vdd", "vss",
 ]  # trunks in this order from the left edge, vss nearest the devices so the tie rows reach it
 PORTS = ["vdd", "vss", "pd", "pbias", "cmp", "ok", "rst_n", "sleep"]
+# cmp, the comparator's slow output, is used only in the upper bands: run down to the lower edge it
+# carried 30 fF of wiring and the wake-up at ss_cold took 20.5 us
+UPPER_PORTS = ("cmp",)
 
 
 layout = db.Layout()
@@ -236,12 +241,13 @@ bands = [
         (Capacitor, "mem vss", dict(size=MEMORY_CAP)),
         (Capacitor, "hsense vss", dict(size=HOLD_CAP)),
         (Capacitor, "vdd holdx", dict(size=LIFT_CAP)),
+        (Capacitor, "vdd hsense", dict(size=KICK_CAP)),
     ),
     # ready timer
     row(
         (Tap, "vdd", {}),
         (Device, "vdd rmir rmir", dict(pmos, w="1u", l="4u")),
-        (Device, "vdd rmir rcap", dict(pmos, w="4u", l="4u")),
+        (Device, "vdd rmir rcap", dict(pmos, w="8u", l="4u")),
         (Device, "vdd rcap rdn", long_p),
         (Device, "vdd hold rd1", logic_p),
         (Device, "rdone rdn rd1", logic_p),
@@ -267,7 +273,7 @@ bands = [
         (Device, "wr2 hold wr1", logic_p),
         (Device, "wr2 sx wresetb", logic_p),
         (Device, "vdd wresetb wreset", logic_p),
-        (Device, "vdd pbias wcap", dict(pmos, w="1u", l="4u")),
+        (Device, "vdd pbias wcap", dict(pmos, w="2u", l="4u")),
         (Device, "vdd wcap wdn", long_p),
         (Device, "vdd wdn wdone", logic_p),
         (Tap, "vdd", {}),
@@ -289,7 +295,7 @@ bands = [
     # hold sense, strong pull-up and full-swing hold
     row(
         (Tap, "vdd", {}),
-        (Device, "vdd hd1 hd1", dict(pmos, w="1u", l="2u")),
+        (Device, "vdd hd1 hd1", dict(pmos, w="8u", l="2u")),
         (Device, "vdd pd hs0", dict(pmos, w="0.15u", l="0.5u")),
         (Device, "hs1 wdone hs0", dict(pmos, w="0.15u", l="0.5u")),
         (Device, "hs1 vss hs2", long_p),
@@ -299,17 +305,20 @@ bands = [
         (Device, "vdd holdx holdb", dict(pmos, w="0.15u", l="2u")),
         (Device, "vdd holdb hold", logic_p),
         (Tap, "vdd", {}),
-        (Device, "vss vss hsense", dict(w="2.3u", l="1u")),
-        (Device, "vss hsense hn2", logic_n),
-        (Device, "hn1 hsense hn2", logic_n),
-        (Device, "hn1 hsense holdx", logic_n),
+        (Device, "vss vss hsense", dict(w="9.2u", l="1u")),
+        (Device, "vss vss hsense", dict(w="9.2u", l="1u")),
+        (Device, "vss hsense hn4", dict(w="0.3u", l="0.25u")),
+        (Device, "hn3 hsense hn4", dict(w="0.3u", l="0.25u")),
+        (Device, "hn3 hsense hn2", dict(w="0.3u", l="0.25u")),
+        (Device, "hn1 hsense hn2", dict(w="0.3u", l="0.25u")),
+        (Device, "hn1 hsense holdx", dict(w="0.3u", l="0.25u")),
         (Device, "vss holdx holdb", dict(w="0.15u", l="2u")),
         (Device, "vss holdb hold", logic_n),
     ),
     # upper diode in its own well, mem diode and switch, Schmitt input
     row(
         (Tap, "hd1", {}),
-        (Device, "hd1 hsense hsense", dict(pmos, w="1u", l="2u", bulk="hd1")),
+        (Device, "hd1 hsense hsense", dict(pmos, w="8u", l="2u", bulk="hd1")),
         (Tap, "mem", dict(up=True)),
         (Device, "vdd mem mem", dict(pmos, w="1u", l="1u", bulk="mem")),
         (Device, "kill vdd mem", dict(pmos, w="1u", l="0.13u", bulk="mem")),
@@ -433,11 +442,11 @@ for (net, track), (low, high) in spans.items():
         low = trunk_x[net] - TRUNK_WIDTH / 2 + PAD / 2 + 0.05
     box(METAL2, low - PAD / 2 - 0.05, track - TRACK_WIDTH / 2, high + PAD / 2 + 0.05, track + TRACK_WIDTH / 2)
 
-# ports run down to the lower edge
+# ports run down to the lower edge, those of UPPER_PORTS up to the upper edge
 for net, x in trunk_x.items():
     tracks = [track for each, track in spans if each == net]
-    low = 0.0 if net in PORTS else min(tracks) - TRUNK_WIDTH / 2
-    high = height if net == "vss" else max(tracks) + TRUNK_WIDTH / 2
+    low = 0.0 if net in PORTS and net not in UPPER_PORTS else min(tracks) - TRUNK_WIDTH / 2
+    high = height if net in ("vss",) + UPPER_PORTS else max(tracks) + TRUNK_WIDTH / 2
     box(METAL1, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
 
 
@@ -445,8 +454,9 @@ for net, x in trunk_x.items():
 
 for net in PORTS:
     x = trunk_x[net]
-    box(PIN1, x - TRUNK_WIDTH / 2, 1.0, x + TRUNK_WIDTH / 2, 3.0)
-    top.shapes(layout.layer(*LABEL1)).insert(db.DText(net, db.DTrans(x, 2.0)))
+    y = height - 2.0 if net in UPPER_PORTS else 2.0
+    box(PIN1, x - TRUNK_WIDTH / 2, y - 1.0, x + TRUNK_WIDTH / 2, y + 1.0)
+    top.shapes(layout.layer(*LABEL1)).insert(db.DText(net, db.DTrans(x, y)))
 
 os.makedirs(OUT.parent, exist_ok=True)
 layout.write(str(OUT))

@@ -232,3 +232,19 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: the model bench at ff_hot, where the `.noise` operating point of the comparator came out with out at 0.011 V, while the DC sweep it was taken from had out at 0.870 V on the high branch.
 - Cause: the comparator's own 2 to 3 mV of input hysteresis makes it bistable inside that band, and the point with the highest gain on the high branch lies inside it. A nodeset of every node from the sweep still let ngspice settle on the low branch at ff_hot, though it held at tt and ss_cold.
 - Fix: out is held at the sweep's level through 1e12 H from a source. At DC this fixes the branch, and from 1 Hz up the inductor is an open circuit, so the noise and gain are those of the free comparator. The model fails if the hold carries more than 1 nA or the gain at 1 Hz is below 100.
+
+## Extracted divider slowed every deck
+
+- Seen in: the trip deck at tt with all five blocks extracted, 7.2 minutes a run against 51 s with the divider's schematic (signoff sim; 51 s in a copy of the same deck by hand at 27 C).
+- Cause: Magic writes each of the divider's 138 rhigh strips as a device and each strip's body as a net of its own, joined to the rest by capacitors alone, 936 of the cell's 1176 fF. With the strips grouped into the schematic's pieces but the bodies left floating, the deck still ran past 4.5 minutes; with the floating nets removed, by their exact series combinations or dropped, it took 51 s. Magic's netlist also left out the npn13G2's selft=0, so the junction ran with self-heating, which stalls the model at nA.
+- Tried: the floating nets replaced by their exact series combinations keep 238 fF, under the half of Magic's capacitance that signoff asks of a netlist given as extracted.
+- Fix: tools/group_strings.py writes the strips back as the schematic's pieces, each body's capacitance half to each end of its own strip and each inner net's capacitance to its piece's ends by place, and gives the npn13G2 the schematic's selft. It keeps 1078 of Magic's 1176 fF. The body's share to the substrate, about 5 fF a strip, is counted twice, once by Magic and once in the kit's rhigh model. trip at tt gives 0.99651 V and 34.868 mV at 27 C as the deck with the divider's schematic and the other four blocks extracted gives 0.99661 V and 34.659 mV (signoff sim).
+
+## Ready timer's leakage copy at the full supply
+
+- Seen in: the fifth design review (R34): xrleak ran at 0.935 V of VDS, where DIBL made it 5 to 5.8 times an M3 unit of the reference, 87 nA of the macro's 467.5 nA in power-down at ff_hot.
+- Fix, in ramis_out: a quarter-width copy of the reference's M3, M4 and M5 stack, whose cascodes hold its drain near 45 mV, with its source at vss, into a PMOS mirror that charges xrcap.
+- Attempt 1, 1 : 4 mirror and 42 fF: the timer, from the hold's fall to rdone's rise, ran 106 us in powerup_100us at ss_cold (schematic), shorter than reference_startup there (136.4 us).
+- Attempt 2, 1 : 4 and 50 fF: 147 us in the same run on the schematic. On the extracted ramis_out it ran 469 us at ss_cold in out_hold (hold released at 90.8 us of the 100 us ramp, rdone at 559.7 us), on the copy's steady 18 pA (71 pA out of the mirror at 0.45 V, DC), and the whole-circuit trip deck at ss_cold and 0 C did not release rst_n before its falling leg at 0.5 ms.
+- Attempt 3, 1 : 16: rdone had not risen 400 us after the ramp (out_hold at ss_cold, extracted, the output widened by hand).
+- Attempt 4, kept, 1 : 8 (xrmo 8u/4u) and 50 fF: 221 us from the hold's release at ss_cold (out_hold, extracted).
