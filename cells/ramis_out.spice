@@ -127,8 +127,10 @@ xrmd rmir rmir vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xrmo rcap rmir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.3u/0.13u: reset by the hold only; leaks far less than the mirror output
 xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 50 fF: longer than the reference's own start at every corner
-xrcap rcap vss cap_cmim w=5.75u l=5.75u
+* 25 fF beside 34 fF of wiring and about 20 fF of gates in the drawn cell. With 50 fF the timer ran
+* 206 to 229 us from the hold's release at ss_cold (out_hold), and rst_n was not released before
+* the ripple deck's triangle at 0.32 ms.
+xrcap rcap vss cap_cmim w=4.08u l=4.08u
 
 * 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
 xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -12,7 +12,7 @@ LIFT_CAP = 2.5  # xhup
 KICK_CAP = 5.16  # xhkick
 MEMORY_CAP = 6.3  # xkc
 WAKE_CAP = 5.2  # xwcap
-READY_CAP = 5.75  # xrcap
+READY_CAP = 4.08  # xrcap
 TIMER_SLOT = 6.5  # room kept for either timer capacitor, so a new size moves nothing
 
 # LAYERS

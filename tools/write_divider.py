@@ -9,7 +9,7 @@ UNIT_LENGTH_UM = 62.0  # 201 kohm at tt, 1360 ohm/sq, w = 0.5 um
 DIODE_UNITS = 30  # leg under the npn13G2 diode
 PLAIN_UNITS = 91  # leg straight from the head switch, sets the junction share c
 SEGMENT_UNITS = 1
-SEGMENT_EXTRA_UM = 30.0  # 1.48 units in all, about 35 mV of hysteresis at the trip
+SEGMENT_EXTRA_UM = 30.0  # 1.48 units in all: 32.7 to 37.5 mV of hysteresis at the trip over the corners
 BOTTOM_UNITS = 12
 FINE_LENGTH_UM = 21.0
 PIECE_UNITS = 8  # units written as one rhigh instance

@@ -125,7 +125,7 @@ The benches load `rst_n` with 1 pF of MIM capacitance and a minimum sg13_lv inve
 |---|---|
 | ramis_ref | M1 (two halves in series) and M2 stacked pair with a common gate, M3 zero-VGS leakage source cascoded by M4 and M5, start-up on the gate node; stays on in power-down |
 | ramis_bias | weak-inversion beta multiplier, K = 8, 7 MΩ of rhigh, start-up, pd opens the loop |
-| ramis_div | npn13G2 leg of 30 rhigh units beside a plain leg of 91 units, two-unit hysteresis segment shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
+| ramis_div | npn13G2 leg of 30 rhigh units beside a plain leg of 91 units, hysteresis segment of one unit and a 30 um strip, shorted while `ok` is high, bottom leg of 12 units and a fine unit, PMOS head switch, 150 fF speed-up capacitor |
 | ramis_cmp | PMOS pair in its own well, PMOS cascodes, NMOS mirror, common-source second stage, 2 to 3 mV of input hysteresis from a switched source into o1; in power-down a replica of the inn side, fed by a gate-tunnelling current, holds the common source at its working level |
 | ramis_out | Schmitt input, wake-up timer, ready timer, low-supply hold, deep-dip detector, `sleep` (holds the comparator until ready), hysteresis gating, `rst_n` driver |
 

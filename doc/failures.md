@@ -248,3 +248,8 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Attempt 2, 1 : 4 and 50 fF: 147 us in the same run on the schematic. On the extracted ramis_out it ran 469 us at ss_cold in out_hold (hold released at 90.8 us of the 100 us ramp, rdone at 559.7 us), on the copy's steady 18 pA (71 pA out of the mirror at 0.45 V, DC), and the whole-circuit trip deck at ss_cold and 0 C did not release rst_n before its falling leg at 0.5 ms.
 - Attempt 3, 1 : 16: rdone had not risen 400 us after the ramp (out_hold at ss_cold, extracted, the output widened by hand).
 - Attempt 4, kept, 1 : 8 (xrmo 8u/4u) and 50 fF: 221 us from the hold's release at ss_cold (out_hold, extracted).
+
+## Hysteresis near its upper limit
+
+- Seen in: the CI run of 4b5973b: hysteresis 40.4 to 46.3 mV over the corners and 40.5 to 44.0 mV over the mismatch samples, 3.7 mV from the 50 mV limit at ss_cold and 70 C. The aim is the middle of 20 to 50 mV, with at least 9 mV to either limit.
+- Attempt 1, kept: the segment shrunk from two units to one unit and a 30 um strip (1.48 units, tools/write_divider.py), which moves k_low from 0.33913's two-unit value and leaves c and k_high as they were. The divider alone gives 22.5, 24.0 and 26.0 mV at tt and 0, 27 and 70 C (div_dc, DC), and the comparator's own input hysteresis and its delay on the 0.1 V/ms triangle add about 11 mV. The trip bench gives 32.7 to 37.5 mV over the three corners at 0, 27 and 70 C, 12.5 mV from the upper limit and 12.7 mV from the lower (signoff sim, all five blocks extracted).
