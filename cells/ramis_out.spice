@@ -1,15 +1,16 @@
 .subckt ramis_out vdd vss pd pbias cmp ok rst_n sleep
 * LOW-SUPPLY HOLD
 * Two PMOS diodes carry the zero-VGS leakage of xhsink, so hsense rises once vdd passes about two
-* Vsg at that current, and the xhn stack then pulls holdx down against the pull-ups. At 1u/2u and
-* 2.3u/1u the stack ran on a few pA at ss_cold, hsense lagged the supply by a tenth of a volt on
-* ramps of up to 1 ms, and the hold let go at 0.98 V on 1 ms and not at all on 10 and 100 us.
-* 8u/2u: the diode stack, eight times the current of 1u/2u for the same drop
-xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 2 x 9.2u/1u: zero-VGS sink, eight times 2.3u/1u; a wider sink raises the release voltage
-xhsink1 hsense vss vss vss sg13_lv_nmos w=9.2u l=1u ng=1 as=3.128p ad=3.128p ps=19.08u pd=19.08u
-xhsink2 hsense vss vss vss sg13_lv_nmos w=9.2u l=1u ng=1 as=3.128p ad=3.128p ps=19.08u pd=19.08u
+* Vsg at that current, and the xhn stack then pulls holdx down against the pull-ups. At ss_cold
+* the stack runs on tenths of a nA, and hsense lags the supply on fast ramps: at 1u/2u and 2.3u/1u,
+* without xhkick, the hold let go at 0.98 V on a 1 ms ramp and not at all on 10 and 100 us.
+* 2u/2u: the diode stack, twice the current of 1u/2u for the same drop
+xhd1 vdd hd1 hd1 vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2 x 2.3u/1u: zero-VGS sink, to match the diodes; a wider sink raises the release voltage. At eight
+* times the current (8u/2u diodes) the stack drew 197 nA at ff_hot.
+xhsink1 hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xhsink2 hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
 * The weak pull-up is gated from hsense, two diodes below vdd at rest, so it draws about 1 nA at
 * tt and 6 nA at ff_hot there. Below about 0.4 V hsense sits at vss, and its full VSG must outrun
@@ -33,18 +34,16 @@ xhl1 hs1 vss hs2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98
 xhl2 hs2 vss hs3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15u/1u: short, a small gate on hsense
 xhp hs3 hsense holdx vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 0.3u/0.25u: five in series. A single 0.3u/2u leaked 49 pA at tt and 0.2 V and held holdx low up
-* to 0.44 V on a 10 ms ramp. Three 0.3u/0.13u, whose halo threshold is higher, needed half the
-* supply on hsense against the strong pull-up at ss_cold and never let go on 10 and 100 us ramps;
-* four 0.3u/0.5u let rst_n of the cell alone rise at 0.627 V at ff_hot on a 10 ms ramp.
-xhn1 holdx hsense hn1 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn2 hn1 hsense hn2 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn3 hn2 hsense hn3 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn4 hn3 hsense hn4 vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhn5 hn4 hsense vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 40 fF from vdd: hsense follows a ramp of 10 to 100 us, where the diode stack's current lags it by
-* a tenth of a volt at ss_cold. Without it the hold let go at 1.01 V on a 10 us ramp at ss_cold
-* and 0 C; with 20 fF at 0.981 V at 70 C, 18 mV below the falling threshold.
+* 0.3u/0.13u: three in series. The short device's halo threshold keeps the stack's zero-VGS
+* leakage far under the weak pull-up at low supply: a single 0.3u/2u leaked 49 pA at tt and 0.2 V
+* and held holdx low up to 0.44 V on a 10 ms ramp. Devices of 0.25u to 1u let rst_n of the cell
+* alone rise at 0.22 to 0.63 V on a 10 ms ramp at ff_hot.
+xhn1 holdx hsense hn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn2 hn1 hsense hn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn3 hn2 hsense vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 40 fF from vdd: hsense follows a ramp of 10 us to 1 ms at ss_cold, where the stack's current
+* lags it. Without it the hold let go at 1.01 V on a 10 us ramp at ss_cold and 0 C; with 20 fF at
+* 0.981 V at 70 C, 18 mV below the falling threshold.
 xhkick vdd hsense cap_cmim w=5.16u l=5.16u
 * Assert the hold at a fast power-up as well. The stack capacitance drags hsense up with the edge,
 * so hsense is loaded and holdx is lifted with the supply. Larger capacitors delay the release on

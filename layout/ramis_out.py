@@ -40,8 +40,7 @@ OXIDE_SPACE = 1.5  # around the thick-oxide device
 
 NETS = [
     "cmp", "sleep", "ok", "rst_n", "pbias", "pd", "hold", "holdb", "holdx", "hsense", "kill", "mem",
-    "wcap", "wdone", "rcap", "rdone", "sx", "okraw", "okn", "hd1", "hn1", "hn2", "hn3", "hn4", "hw1",
-    "hw2", "hw3",
+    "wcap", "wdone", "rcap", "rdone", "sx", "okraw", "okn", "hd1", "hn1", "hn2", "hw1", "hw2", "hw3",
     "hs0", "hs1", "hs2", "hs3", "wresetb", "wreset", "wr1", "wr2", "wdn", "rl3", "rl4", "rmir", "rdn",
     "rd1", "sp", "sn", "pdb", "sl1", "na1", "na2", "na3", "hysn", "nh1", "nh2", "dr1", "vdd", "vss",
 ]  # trunks in this order from the left edge, vss nearest the devices so the tie rows reach it
@@ -295,7 +294,7 @@ bands = [
     # hold sense, strong pull-up and full-swing hold
     row(
         (Tap, "vdd", {}),
-        (Device, "vdd hd1 hd1", dict(pmos, w="8u", l="2u")),
+        (Device, "vdd hd1 hd1", dict(pmos, w="2u", l="2u")),
         (Device, "vdd pd hs0", dict(pmos, w="0.15u", l="0.5u")),
         (Device, "hs1 wdone hs0", dict(pmos, w="0.15u", l="0.5u")),
         (Device, "hs1 vss hs2", long_p),
@@ -305,20 +304,18 @@ bands = [
         (Device, "vdd holdx holdb", dict(pmos, w="0.15u", l="2u")),
         (Device, "vdd holdb hold", logic_p),
         (Tap, "vdd", {}),
-        (Device, "vss vss hsense", dict(w="9.2u", l="1u")),
-        (Device, "vss vss hsense", dict(w="9.2u", l="1u")),
-        (Device, "vss hsense hn4", dict(w="0.3u", l="0.25u")),
-        (Device, "hn3 hsense hn4", dict(w="0.3u", l="0.25u")),
-        (Device, "hn3 hsense hn2", dict(w="0.3u", l="0.25u")),
-        (Device, "hn1 hsense hn2", dict(w="0.3u", l="0.25u")),
-        (Device, "hn1 hsense holdx", dict(w="0.3u", l="0.25u")),
+        (Device, "vss vss hsense", dict(w="2.3u", l="1u")),
+        (Device, "vss vss hsense", dict(w="2.3u", l="1u")),
+        (Device, "vss hsense hn2", logic_n),
+        (Device, "hn1 hsense hn2", logic_n),
+        (Device, "hn1 hsense holdx", logic_n),
         (Device, "vss holdx holdb", dict(w="0.15u", l="2u")),
         (Device, "vss holdb hold", logic_n),
     ),
     # upper diode in its own well, mem diode and switch, Schmitt input
     row(
         (Tap, "hd1", {}),
-        (Device, "hd1 hsense hsense", dict(pmos, w="8u", l="2u", bulk="hd1")),
+        (Device, "hd1 hsense hsense", dict(pmos, w="2u", l="2u", bulk="hd1")),
         (Tap, "mem", dict(up=True)),
         (Device, "vdd mem mem", dict(pmos, w="1u", l="1u", bulk="mem")),
         (Device, "kill vdd mem", dict(pmos, w="1u", l="0.13u", bulk="mem")),
