@@ -68,7 +68,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := tt,ss_cold_high,ff_hot_low,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := ref_line ref_start bias_start div_dc trip
 
-crossings:
+crossings: gds $(EXTRACTED)
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/$$bench || status=1; \
 	done; exit $$status

@@ -12,10 +12,10 @@ xhd2 hd1 hsense hsense hd1 sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68
 xhsink1 hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 xhsink2 hsense vss vss vss sg13_lv_nmos w=2.3u l=1u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
-* The weak pull-up is gated from hsense, two diodes below vdd at rest, so it draws about 1 nA at
-* tt and 6 nA at ff_hot there. Below about 0.4 V hsense sits at vss, and its full VSG must outrun
-* the pull-down's zero-VGS leakage, so the hold is asserted from about 0.12 V on a slow ramp. Alone
-* it asserts the hold again at 0.57 to 0.68 V on a falling supply (DC, corners, 0 to 70 C).
+* The weak pull-up is gated from hsense, two diodes below vdd at rest, where it draws 1.4 nA at tt
+* and 7.0 nA at ff_hot (DC, schematic). Below about 0.4 V hsense sits at vss, and its full VSG must
+* outrun the pull-down's zero-VGS leakage: the hold is asserted from 0.08 to 0.11 V, and asserts
+* again at 0.68 to 0.75 V on a falling supply (DC, extracted, ss and ff at 0 and 70 C, tt).
 * 0.15u/10u: four in series, as it rests against the pull-down
 xhw1 vdd hsense hw1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhw2 hw1 hsense hw2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -131,9 +131,10 @@ xrrst rcap hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 * the ripple deck's triangle at 0.32 ms.
 xrcap rcap vss cap_cmim w=4.08u l=4.08u
 
-* 0.15u/10u: long pair on the slow ramp, to limit the crowbar current
-xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xri2 rdn rcap vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.15u/4u: long pair on the slow ramp, to limit the crowbar current. At 0.15u/10u rdn crossed the
+* NOR's threshold so slowly at ss_cold that a deep-dip run stopped there with "timestep too small".
+xri1 rdn rcap vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xri2 rdn rcap vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * rdone = not (rdn or hold)
 * small logic

@@ -133,20 +133,29 @@ The whole macro draws 221 nA at tt when active and 33.9 nA in power-down (idd be
 
 The reference is described in `doc/reference.md`, with the device sweep that chose M1 and M2. The design review of the plan is `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
 
-## Drawn core
+## Drawn blocks
 
 | Cell | Script | Size | Matching | Wiring (Magic, C only) |
 |---|---|---|---|---|
 | ramis_ref | `layout/ramis_ref.py` | 142 x 146 um | the two M1 halves in the middle of eleven rows of M2 fingers, M1-sized dummies in the other rows and dummies at every row end, M4 and M5 in two rows each | 1612 fF |
 | ramis_cmp | `layout/ramis_cmp.py` | 203.4 x 37.2 um | input pair ABBA over BAAB with a dummy at each row end, mirror 3a 4a over 4b 3b, hysteresis source and switch in the lower vdd row, the 2 pF MIM beside them | 209 fF |
+| ramis_bias | `layout/ramis_bias.py` | 67.3 x 129.2 um | the 1 : 8 pair as a 3 x 3 common centroid inside a ring of dummies, the rhigh resistor as four bent segments in a row with a dummy segment at each end | 419 fF |
+| ramis_div | `layout/ramis_div.py` | 170.6 x 71.9 um | every rhigh strip of the string (136, from the unit counts of `tools/write_divider.py`) in one array in one direction, the npn leg's, plain leg's and bottom leg's strips interleaved, a dummy at each end; the npn13G2 from the kit's cell library, the switches and the speed-up MIM beside the array | 1176 fF |
+| ramis_out | `layout/ramis_out.py` | 95.3 x 111.3 um | the ready timer's mirror pair side by side, the timer and hold MIM capacitors in one row, the thick-oxide xkn with its marker and spacing | 721 fF |
 
-Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Both cells are DRC clean in the kit's KLayout deck and match their schematics in signoff's LVS. `signoff/ramis_ref.toml` and `signoff/ramis_cmp.toml` sign each off alone, on its extracted netlist, with line_sensitivity_extracted (ref_line) and comparator_stability_extracted (benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on both GDS files (`make rules`).
+Each script places the kit's PCells one at a time and draws the straps, vias, wells and substrate ties itself. Every gate runs in one direction, and ptap1 rows keep every N+ area within 20 um of a substrate tie. Every cell is DRC clean in the kit's KLayout deck and matches its schematic in signoff's LVS. Each has a configuration of its own that signs it off alone on its extracted netlist: `signoff/ramis_ref.toml` (line_sensitivity_extracted, ref_line), `signoff/ramis_cmp.toml` (comparator_stability_extracted, benches/cmp_alone.sp, the comparator alone with Gear order 2, seeded input noise and the input stage of ramis_out as its load), `signoff/ramis_bias.toml` (bias_startup_extracted, bias_start), `signoff/ramis_div.toml` (falling_threshold_dc_extracted, div_dc with the extracted reference, at 0, 27 and 70 C) and `signoff/ramis_out.toml` (powerup_hold_extracted, benches/out_hold.sp: ramis_out with ramis_bias and its comparator input at "supply good" through 100 kOhm, on ramps of 100 us and 10 ms). `tools/layout_rules.py` measures LU.b and the wide-metal spacing rules on every GDS file (`make rules`). The layouts are short scripts that run in seconds (`make gds`), so the trim and the 3.3 V threshold, which change the divider and the top cell, redraw them from the same counts.
 
-In `signoff/ramis.toml` both cells carry their layout, so every whole-circuit row simulates their extracted netlists, while ramis_bias, ramis_div and ramis_out are simulated from their schematics. Magic writes each of the reference's 1678 fingers as a device of its own, which would make every whole-circuit run many times slower. `tools/group_fingers.py --merge` therefore writes them back as the schematic's instances, and each group of equal instances at least 0.5 um long (M2, M3, M4 and M5) as one instance with the kit's multiplier m, 24 devices in all with their shares of the junction areas and all of Magic's capacitance. It fails if the fingers of any device class do not add up to the schematic's. The kit scales its threshold mismatch with m, but draws one length error for each instance, which is as good as one for each copy only on long devices, so M1 keeps its 16 instances. The reference's own configuration judges Magic's netlist as written.
+In `signoff/ramis.toml` all five cells carry their layout, so every whole-circuit row simulates five extracted netlists. Two of them are written back into a simulation-friendly form, each by a tool with its tests, and signoff checks that each still matches the schematic and holds at least half of Magic's capacitance. Magic writes each of the reference's 1678 fingers as a device of its own; `tools/group_fingers.py --merge` writes them back as the schematic's instances, and each group of equal instances at least 0.5 um long (M2, M3, M4 and M5) as one instance with the kit's multiplier m, 24 devices in all with their shares of the junction areas and all of Magic's capacitance. The kit scales its threshold mismatch with m, but draws one length error for each instance, which is as good as one for each copy only on long devices, so M1 keeps its 16 instances. Magic writes each of the divider's 138 rhigh strips as a device and its body as a floating net, which made the trip deck take 7.2 minutes a run; `tools/group_strings.py` writes the strips back as the schematic's pieces of up to eight units, each body's capacitance on its own strip and each inner net's capacitance on its piece's ends by place, 1078 of Magic's 1176 fF, and gives the npn13G2 the schematic's selft=0. The block configurations judge Magic's netlists as written. The wire loads between blocks in `cells/ramis.spice` (vdiv, pbias, cmp, ok, sleep) are estimates that stay until the top cell is drawn; none of them lies inside a drawn block.
 
 ![Reference layout](doc/ramis_ref_layout.png)
 
 ![Comparator layout](doc/ramis_cmp_layout.png)
+
+![Bias layout](doc/ramis_bias_layout.png)
+
+![Divider layout](doc/ramis_div_layout.png)
+
+![Output stage layout](doc/ramis_out_layout.png)
 
 The PNGs are written by `make layout-plots` (`layout/plot.py`).
 

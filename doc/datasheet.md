@@ -140,11 +140,15 @@ The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 
 ## Layout
 
-The core, ramis_ref and ramis_cmp, is drawn by `layout/ramis_ref.py` and `layout/ramis_cmp.py` with the kit's PCells. ramis_ref is 142 x 146 um and ramis_cmp 203.4 x 37.2 um. The comparator's input pair is a common-centroid ABBA over BAAB array with dummies, and the reference's two M1 halves sit in the middle of the M2 rows with dummies around them. ramis_bias, ramis_div and ramis_out are not drawn yet, so the macro's area and pin placement are not given here.
+Every block is drawn, each by a short klayout.db script in `layout/` with the kit's PCells, DRC clean in the kit's KLayout deck and matched to its schematic by signoff's LVS. The blocks' sizes are ramis_ref 142 x 146 um, ramis_cmp 203.4 x 37.2 um, ramis_bias 67.3 x 129.2 um, ramis_div 170.6 x 71.9 um and ramis_out 95.3 x 111.3 um, about 0.061 mm² in all. The comparator's input pair is a common-centroid ABBA over BAAB array with dummies, the reference's two M1 halves sit in the middle of the M2 rows with dummies around them, the bias's 1 : 8 pair is a 3 x 3 common centroid in a ring of dummies, and the divider's 136 rhigh strips lie in one array in one direction, the legs interleaved, with a dummy at each end. The top cell, which places the blocks and carries the pins and the LEF, is not drawn yet, so the macro's outline and pin placement are not given here.
 
 ![Reference layout](ramis_ref_layout.png)
 
 ![Comparator layout](ramis_cmp_layout.png)
+
+![Divider layout](ramis_div_layout.png)
+
+![Output stage layout](ramis_out_layout.png)
 
 ## Integration notes
 

@@ -247,9 +247,31 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Attempt 1, 1 : 4 mirror and 42 fF: the timer, from the hold's fall to rdone's rise, ran 106 us in powerup_100us at ss_cold (schematic), shorter than reference_startup there (136.4 us).
 - Attempt 2, 1 : 4 and 50 fF: 147 us in the same run on the schematic. On the extracted ramis_out it ran 469 us at ss_cold in out_hold (hold released at 90.8 us of the 100 us ramp, rdone at 559.7 us), on the copy's steady 18 pA (71 pA out of the mirror at 0.45 V, DC), and the whole-circuit trip deck at ss_cold and 0 C did not release rst_n before its falling leg at 0.5 ms.
 - Attempt 3, 1 : 16: rdone had not risen 400 us after the ramp (out_hold at ss_cold, extracted, the output widened by hand).
-- Attempt 4, kept, 1 : 8 (xrmo 8u/4u) and 50 fF: 221 us from the hold's release at ss_cold (out_hold, extracted).
+- Attempt 4, 1 : 8 (xrmo 8u/4u) and 50 fF: 206 to 229 us from the hold's release at ss_cold, 10 to 13 us at tt and 0.8 to 0.9 us at ff_hot (out_hold, extracted). The ripple deck at ss_cold, which starts its triangle 0.32 ms after the start of its 100 us power-up, found rst_n not yet released; xrcap carries 34 fF of wiring in the drawn cell besides its MIM.
+- Attempt 5, kept, 1 : 8 and 25 fF: the ripple and plateau decks at ss_cold release in time (signoff sim). The timer stays longer than the reference's start at ss_cold (136 us from a 1 us edge, ref_start) but not at tt (21.6 us against about 8 us from the hold's release); the comparator's own decision then waits for vref, as before this repair, and no row moved.
 
 ## Hysteresis near its upper limit
 
 - Seen in: the CI run of 4b5973b: hysteresis 40.4 to 46.3 mV over the corners and 40.5 to 44.0 mV over the mismatch samples, 3.7 mV from the 50 mV limit at ss_cold and 70 C. The aim is the middle of 20 to 50 mV, with at least 9 mV to either limit.
 - Attempt 1, kept: the segment shrunk from two units to one unit and a 30 um strip (1.48 units, tools/write_divider.py), which moves k_low from 0.33913's two-unit value and leaves c and k_high as they were. The divider alone gives 22.5, 24.0 and 26.0 mV at tt and 0, 27 and 70 C (div_dc, DC), and the comparator's own input hysteresis and its delay on the 0.1 V/ms triangle add about 11 mV. The trip bench gives 32.7 to 37.5 mV over the three corners at 0, 27 and 70 C, 12.5 mV from the upper limit and 12.7 mV from the lower (signoff sim, all five blocks extracted).
+
+## Low-supply hold released at low supply on slow ramps
+
+- Seen in: out_hold, the deck of the design review's R31 (ramis_out with ramis_bias, the comparator input at "supply good" through 100 kOhm), on the schematic of 4b5973b at tt: rst_n rose at 0.19 V on the 10 ms ramp (and at 0.91 V on the 100 us ramp). tests/cases/out_hold_unasserted holds that run, and tests/test_measure.py expects the measurement to find that release and count it.
+- Cause: the single 0.3u/2u pull-down's zero-VGS leakage (49 pA at tt and 1.69 nA at ff_hot, both at 0.2 V) beat the weak pull-up gated from hd2, so holdx lay low up to 0.15 to 0.44 V. The wake-up timer then ran, which turned the strong pull-up off, and the ready timer ended.
+- Attempt 1: four 0.15u/10u in series for the weak pull-up, still gated from hd2: at ff and 70 C it never asserted the hold again on a falling supply (DC).
+- Fix: two diodes in place of three, the weak pull-up (four 0.15u/10u in series) gated from hsense, which gives it the full supply as VSG at low supply, and the pull-down as three 0.3u/0.13u in series, whose halo threshold keeps their leakage far below it. The entry below finishes the repair for fast ramps at ss_cold.
+
+## Low-supply hold on fast ramps at ss_cold
+
+- Seen in: hold_release at ss_cold with ramis_out extracted, after the repair above: the hold did not let go before the deck's stop (1.046 V at 0 C, 1.059 V at 70 C) on the 10 us ramp, nor on the 100 us ramp at 0 C, and let go at 0.978 V on the 1 ms ramp, 8 mV below the falling threshold (signoff sim). At 4b5973b the same row gave 41.0 mV.
+- Cause: at ss_cold the diode stack and the sink run on tenths of a nA, so hsense lags the supply on ramps of up to 1 ms, and the short pull-downs need about half the supply on hsense to outrun the strong pull-up, whose current grows with the supply about as fast as hsense does.
+- Tried, each on a copy of the extracted netlist (hold_release at ss_cold and 0 C on the 10 and 100 us ramps, and out_hold at ff_hot): wider short pull-downs (three 1u or 2u/0.13u, two 1u/0.13u) let go at 1.02 to 1.03 V on 10 us. Longer ones (a single 0.3u/2u, two 0.3u/1u, two 1u/0.5u, two or three 0.3u/0.5u) let go at 0.52 to 0.78 V at ss_cold, but let rst_n of the cell alone rise at 0.22 to 0.59 V on the 10 ms ramp at ff_hot. The weak pull-up gated from hd1, or as two 0.15u/5u, changed nothing at ss_cold, nor did 3.4 to 6.8 fF from vdd to hsense. The diode stack and sink at eight times the current (8u/2u diodes, 18.4u of sink) with five 0.3u/0.25u pull-downs and 40 fF from vdd to hsense let go at 0.74 to 0.93 V at ss_cold with rst_n at 0.685 V at ff_hot, but the stack drew 197 nA at ff_hot (DC).
+- Fix: the diode stack and sink at twice the current (2u/2u diodes, two 2.3u/1u sinks), the three 0.3u/0.13u pull-downs, and xhkick, 40 fF from vdd to hsense, which makes hsense follow ramps of 10 us to 1 ms. On a copy of the extracted netlist the hold lets go at 0.80 to 0.92 V at ss_cold and 0 C and at 0.85 to 0.93 V at 70 C, and rst_n of the cell alone first rises at 0.700 V at ff_hot, 0.763 V at tt and 0.850 V at ss_cold on the 10 ms ramp (signoff run of the output stage's configuration). The hold's DC levels (the extracted cell, strong pull-up on) are assert from 0.10 to 0.15 V and release at 0.70 to 0.81 V over the corners and 0 to 70 C.
+
+## Wake-up time of the drawn output stage
+
+- Seen in: wakeup at ss_cold with all five blocks extracted: 20.53 us against the 20 us limit, of which the comparator took 11.6 us to cross the Schmitt input's level and the timer 8.5 us (signoff sim). wakeup_time was 14.8 us at 4b5973b and 13.6 us on the schematic with the 54 fF timer capacitor.
+- Cause: in the drawn ramis_out, wcap carries 37 fF of wiring beside its 54 fF MIM, and cmp carried 30 fF, most of it on its trunk down to the cell's lower edge. The extracted ramis_bias also starts in 4.40 us at ss_cold where its schematic started in 3.17 us (bias_start).
+- Attempt 1: cmp's port at the upper edge, next to the Schmitt input's band: 19 fF on cmp and 20.03 us.
+- Attempt 2, kept: the timer's source 2u/4u in place of 1u/4u, and xwcap 40 fF: 15.5 us at ss_cold (signoff sim), against an aim of 14 us. The comparator's decision after power-down, 11.6 us at ss_cold, takes the rest.
