@@ -239,6 +239,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Cause: Magic writes each of the divider's 138 rhigh strips as a device and each strip's body as a net of its own, joined to the rest by capacitors alone, 936 of the cell's 1176 fF. With the strips grouped into the schematic's pieces but the bodies left floating, the deck still ran past 4.5 minutes; with the floating nets removed, by their exact series combinations or dropped, it took 51 s. Magic's netlist also left out the npn13G2's selft=0, so the junction ran with self-heating, which stalls the model at nA.
 - Tried: the floating nets replaced by their exact series combinations keep 238 fF, under the half of Magic's capacitance that signoff asks of a netlist given as extracted.
 - Fix: tools/group_strings.py writes the strips back as the schematic's pieces, each body's capacitance half to each end of its own strip and each inner net's capacitance to its piece's ends by place, and gives the npn13G2 the schematic's selft. It keeps 1078 of Magic's 1176 fF. The body's share to the substrate, about 5 fF a strip, is counted twice, once by Magic and once in the kit's rhigh model. trip at tt gives 0.99651 V and 34.868 mV at 27 C as the deck with the divider's schematic and the other four blocks extracted gives 0.99661 V and 34.659 mV (signoff sim).
+- Cost of the double count: the tap follows a fast supply step more slowly. fast_detection at ss_cold is 6.07 us with the grouped divider (the signoff run of the whole configuration), 2.81 us with Magic's divider as written, its floating nets replaced by their exact series combinations (the same deck by hand), and 2.13 us with the divider's schematic (signoff sim), against a limit of 10 us. The datasheet gives the 6.07 us. Removing the double count needs the substrate share of each body dropped, which leaves the netlist under signoff's half of Magic's capacitance; that check of the extraction against Magic's net by net is the design review's R32, listed as wire-loads-by-net in signoff/pending.
 
 ## Ready timer's leakage copy at the full supply
 
@@ -275,3 +276,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Cause: in the drawn ramis_out, wcap carries 37 fF of wiring beside its 54 fF MIM, and cmp carried 30 fF, most of it on its trunk down to the cell's lower edge. The extracted ramis_bias also starts in 4.40 us at ss_cold where its schematic started in 3.17 us (bias_start).
 - Attempt 1: cmp's port at the upper edge, next to the Schmitt input's band: 19 fF on cmp and 20.03 us.
 - Attempt 2, kept: the timer's source 2u/4u in place of 1u/4u, and xwcap 40 fF: 15.5 us at ss_cold (signoff sim), against an aim of 14 us. The comparator's decision after power-down, 11.6 us at ss_cold, takes the rest.
+
+## Run stopped as the ready timer ended
+
+- Seen in: the signoff run of the whole configuration after the hold and timer repairs above: deep_dip_150 at ss_cold stopped at 3.828 ms with "timestep too small", named at the divider's npn13G2, the only run of that signoff run to stop.
+- Found: a copy of the deck saving every node shows the ready timer ending 0.2 ms after the third dip's recovery: rcap at 0.374 V rising on tens of pA, rdn falling through the NOR's threshold (0.70 to 0.61 V over the last 2 us), rdone leaving 0 V. The 0.15u/10u detecting inverter's output crossed the NOR's high-gain region slowly, with little capacitance of its own, the kind of event the entry on the NaN at the Schmitt flip describes.
+- Tried, each on a copy of the extracted netlist: 10 fF on rdn, and the inverter at 0.15u/4u. Both runs finish with 0 releases and the same release levels within 0.1 mV.
+- Fix: the inverter at 0.15u/4u, which needs no new net in the drawn cell. The signoff run that followed is the one the README gives.
+
