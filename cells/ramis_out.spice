@@ -23,9 +23,10 @@ xhw3 hw2 hsense hw3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0
 xhw4 hw3 hsense holdx vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * The strong pull-up is on while the wake-up timer is held or running and pd is low, so holdx
 * follows a fast edge from the first tenths of a volt, and is off at rest and in power-down. It
-* sets the release, at 0.73 to 0.96 V on 10 us to 10 ms ramps over the corners and 0 to 70 C
-* (hold_release bench). Enabled by the ready timer instead, it let holdx lie low up to 0.48 V at ss
-* and 70 C and then switched in one regenerative step through the ready timer's reset.
+* sets the release: 0.77 to 0.93 V on 10 us to 10 ms ramps at ss_cold, 0 and 70 C (hold_release,
+* extracted), and 0.70 to 0.81 V at DC over the corners. Enabled by the ready timer instead, it let
+* holdx lie low up to 0.48 V at ss and 70 C and then switched in one regenerative step through the
+* ready timer's reset.
 * 0.15u/0.5u: enable, by pd and by the wake-up timer
 xhe1 vdd pd hs0 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhe2 hs0 wdone hs1 vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

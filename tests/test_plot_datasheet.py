@@ -174,3 +174,13 @@ def test_schematic_run_is_named_so(tmp_path):
     run.mkdir()
     (run / "cells.spice").write_text("* The cells of bench idd\n* ramis_ref\n* ramis_cmp\n")
     assert plot_datasheet.netlist_source(str(run)) == "schematic"
+
+
+def test_runs_on_every_drawn_block_are_named_so(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    cells = ["ramis_ref", "ramis_bias", "ramis_div", "ramis_cmp", "ramis_out"]
+    (run / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in cells))
+    assert plot_datasheet.netlist_source(str(run)) == "all five blocks extracted"
+    (run / "cells.spice").write_text("".join(f"* {cell}, extracted by Magic\n" for cell in cells[:4]))
+    assert plot_datasheet.netlist_source(str(run)) == "extracted " + " and ".join(sorted(cells[:4]))

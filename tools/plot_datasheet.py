@@ -29,6 +29,7 @@ SIGMA_KEY = "predictions.mismatch_sigma_mv.total"  # millivolts
 SAMPLE = re.compile(r"^tt sample (\d+)$")
 SUPPLY = re.compile(r"^(\w+) vdd=([\d.]+)$")
 EXTRACTED = re.compile(r"^\* (\w+), extracted\b")
+BLOCKS = ("ramis_ref", "ramis_bias", "ramis_div", "ramis_cmp", "ramis_out")
 
 
 class PlotError(Exception):
@@ -204,6 +205,8 @@ def netlist_source(folder):
         return "schematic"
     if extracted == ["ramis_cmp", "ramis_ref"]:
         return "extracted core"
+    if extracted == sorted(BLOCKS):
+        return "all five blocks extracted"
     return "extracted " + " and ".join(extracted)
 
 

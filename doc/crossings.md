@@ -12,18 +12,18 @@ The sign-off corners pair slow process with cold and low supply, and fast proces
 
 ## Results
 
-From `make crossings` on the final circuit of this revision (the larger reference pair with M5, the comparator's own hysteresis, the deep-dip detector, the Schmitt input and the hold without crowbar current), on the schematic with no layout extracted, at `reltol=1e-5`.
+From `make crossings` on the circuit of commit 0fd26c7, with all five blocks extracted as in the sign-off (the reference's fingers and the divider's strips grouped), at `reltol=1e-5`.
 
 | Bench | Figure | tt | ss_cold_high | ff_hot_low | ss_passives_bcs | ff_passives_wcs | Limit |
 |---|---|---|---|---|---|---|---|
-| ref_line | ls_ppm_per_v | 2499 | 1421 | 3435 | 1512 | 3435 | at most 10000 |
-| ref_start | settle_us | 17.2 | 111.2 | 2.11 | 111.8 | 2.12 | at most 200 |
-| bias_start | settle_us | 1.67 | 2.99 | 0.84 | 1.70 | 1.45 | at most 10 |
+| ref_line | ls_ppm_per_v | 2247 | 1188 | 3296 | 1275 | 3295 | at most 10000 |
+| ref_start | settle_us | 21.6 | 133.8 | 2.36 | 134.5 | 2.47 | at most 200 |
+| bias_start | settle_us | 2.70 | 4.06 | 1.64 | 2.43 | 2.26 | at most 10 |
 | div_dc | falling_v | 0.999 | 0.992 | 0.987 | 0.992 | 0.987 | 0.93 to 1.07 |
-| trip | falling_v | 0.997 | 0.989 | 0.991 | 0.989 | 0.994 | 0.93 to 1.07 |
-| trip | hysteresis_mv | 41.6 | 39.4 | 43.9 | 38.7 | 43.5 | 20 to 50 |
+| trip | falling_v | 0.997 | 0.988 | 0.990 | 0.988 | 0.993 | 0.93 to 1.07 |
+| trip | hysteresis_mv | 34.6 | 33.4 | 35.9 | 32.4 | 35.7 | 20 to 50 |
 
-Every row is met at every crossing. The figures of the first run, before the larger reference pair, are in the section below where they matter.
+Every row is met at every crossing. The run before, at 673b5ad on the schematic, gave the same picture with the wider hysteresis segment of that time (38.7 to 43.9 mV). The figures of the first run, before the larger reference pair, are in the section below where they matter.
 
 ## What the crossings found
 

@@ -1,6 +1,6 @@
 # RAMIS datasheet
 
-RAMIS is a brown-out and power-on-reset hard macro for a 1.2 V core supply on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down, and releases it once the supply has passed its rising threshold, 40 to 46 mV higher. The macro runs from the supply that it monitors and draws about 220 nA, with no external reference, bias or clock.
+RAMIS is a brown-out and power-on-reset hard macro for a 1.2 V core supply on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down, and releases it once the supply has passed its rising threshold, 33 to 38 mV higher. The macro runs from the supply that it monitors and draws about 210 nA, with no external reference, bias or clock.
 
 The threshold is formed by a divider that is headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference, so V_fall = c Vbe + vref/k_high with c = 0.752 and k_high = 0.354. The reference is PTAT on this kit and the junction is CTAT, so the threshold moves by 12 mV at most over 0 to 70 C. The divider ratio switches with the comparator's decision, which sets the hysteresis.
 
@@ -53,56 +53,56 @@ RAMIS contains no synthesised logic. The timers, the hold and the output gating 
 
 ## Characteristics
 
-Every row below is a row of the specification (marked S) or one of our own (O). Figures come from the CI run of commit e6238e3, `signoff run signoff/ramis.toml`, unless the source says otherwise. That run ended SIGNOFF PASS on all three configurations. In that run ramis_ref and ramis_cmp are simulated from their extracted layouts, and ramis_bias, ramis_div and ramis_out from their schematics with junction areas and estimated wire loads (written "extracted core" below). Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), each at 0, 27 and 70 C for the threshold rows, and 30 mismatch samples at tt. The worst corner is where the figure lies nearest its limit, and the margin is the distance to that limit.
+Every row below is a row of the specification (marked S) or one of our own (O). Figures come from the CI run of commit 0fd26c7, `signoff run signoff/ramis.toml`, unless the source says otherwise. That run ended SIGNOFF PASS on the whole circuit and on each drawn block alone. In that run all five blocks are simulated from their extracted layouts ("extracted" below): ramis_ref with its fingers grouped as the schematic's instances, ramis_div with its rhigh strips grouped as the schematic's pieces and each strip's body capacitance to the substrate counted twice, and the other three as Magic writes them. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), each at 0, 27 and 70 C for the threshold rows, and 30 mismatch samples at tt. The worst corner is where the figure lies nearest its limit, and the margin is the distance to that limit.
 
 | | Row | Condition | Worst figure | Worst corner | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|
-| S | falling_threshold | 0.1 V/ms triangle, before trim | 0.988 V (range 0.988 to 1.000) | ss_cold, 0 C | 0.93 to 1.07 V | 58 mV | extracted core |
-| S | falling_threshold_mismatch | the same, 30 samples | 0.973 V (range 0.973 to 1.011, σ 8.8 mV) | tt, sample 19 | 0.93 to 1.07 V | 43 mV | extracted core |
-| S | hysteresis | rising less falling threshold | 46.3 mV (range 40.4 to 46.3) | ss_cold, 70 C | 20 to 50 mV | 3.7 mV | extracted core |
-| S | hysteresis_mismatch | the same, 30 samples | 44.0 mV (range 40.5 to 44.0) | tt, sample 15 | 20 to 50 mV | 6.0 mV | extracted core |
-| S | powerup_100us | 0 to vdd in 100 us, release less rising threshold | +46.6 mV | ff_hot | at least 0 | 46.6 mV | extracted core |
-| S | powerup_10ms | 0 to vdd in 10 ms, the same | +1.09 mV | ff_hot | at least 0 | 1.09 mV | extracted core |
-| S | line_sensitivity | vref, 0.8 to 1.26 V, loaded by the comparator | 3296 ppm/V | ff_hot | at most 10000 ppm/V | 6704 ppm/V | extracted core |
-| S | line_sensitivity_typical (stretch) | the same | 2247 ppm/V | tt | at most 2000 ppm/V | missed by 247 ppm/V | extracted core |
-| S | fast_detection | 1.2 to 0.85 V in 1 us, edge to reset | 2.24 us | tt | at most 10 us | 7.8 us | extracted core |
-| S | wakeup_time | pd released at vdd, edge to valid reset | 14.8 us | ss_cold | at most 20 us | 5.2 us | extracted core |
-| S | wakeup_held | wake-ups at 0.9 V and at vdd | 0 wrong releases | every corner | 0 | met | extracted core |
-| S | supply_current_active | mean, pd low | 221 nA | tt | at most 450 nA | 229 nA | extracted core |
-| S | supply_current_pd | mean, pd high | 33.9 nA | tt | at most 60 nA | 26.1 nA | extracted core |
-| S | function_typical | power-up, dip to 0.9 V, dip to 0.3 V, pd cycle | 0 errors | tt | 0 | met | extracted core |
-| S | function_corners | the same | 0 errors | every corner | 0 | met | extracted core |
-| S | comparator_stability | slow ramp with seeded supply noise | 0 extra edges | every corner | 0 | met | extracted core |
-| S | bias_startup | pd release, and vdd past 0.85 V on a 10 ms ramp | 3.17 us | ss_cold | at most 10 us | 6.8 us | extracted core |
-| S | reference_startup | 0 to vdd with a 1 us edge, within 1 % | 136.4 us | ss_cold | at most 200 us | 63.6 us | extracted core |
-| S | model_agreement | model V_fall less the transistors' at tt | 0.16 mV | tt | at most 5 mV | 4.84 mV | model bench, model against its own trip run on the extracted core |
-| S | false_trip (stretch) | 10 ms ramp through the threshold, Rice's formula | below 1e-300 (log10 −7879) | tt | below 1e-6 | met | model bench, estimate from `.noise` |
-| O | function_hot_dip | function sequence at 70 C | 0 errors | tt, 70 C | 0 | met | extracted core |
-| O | bias_startup_high_supply | bias_startup with the ramp ending at 1.26 V | 2.99 us | ss_cold at 1.26 V | at most 10 us | 7.0 us | extracted core |
-| O | dip_recovery | dip to 0.3 V, back to 20 mV below the rising threshold | 0 releases | every corner | 0 | met | extracted core |
-| O | hysteresis_after_deep_triangle | triangle down to 0.7 V | 44.7 mV (range 40.9 to 44.7) | ff_hot | 20 to 50 mV | 5.3 mV | extracted core |
-| O | powerup_between_thresholds | power-up to midway between the thresholds | 0 releases | every corner | 0 | met | extracted core |
-| O | deep_dip_150, _300, _450 (cold) | four dips to 0.15, 0.3 or 0.45 V, rest 20 mV below the rising threshold | 0 releases | ss_cold | 0 | met | extracted core |
-| O | deep_dip_150, _300, _450 (hot) | the same | 0 releases | tt, 70 C | 0 | met | extracted core |
-| O | plateau_below_falling | power-up to 20 mV below the falling threshold | 0 releases | every corner | 0 | met | extracted core |
-| O | plateau_below_falling_hot | the same at 70 C | 0 releases | tt, 70 C | 0 | met | extracted core |
-| O | hold_release_margin | 10 us to 10 ms power-ups, falling threshold less hold release | 41.0 mV | ss_cold at 70 C | at least 20 mV | 21.0 mV | extracted core |
-| O | output_ripple | 0.2 V/ms triangle with 30 mV of 200 kHz ripple | 0 extra edges | every corner | 0 | met | extracted core |
-| O | reference_kick | the fast_detection step, largest move of vref | 8.80 mV | ss_cold | at most 20 mV | 11.2 mV | extracted core |
+| S | falling_threshold | 0.1 V/ms triangle, before trim | 0.988 V (range 0.988 to 1.000) | ss_cold, 0 C | 0.93 to 1.07 V | 58 mV | extracted |
+| S | falling_threshold_mismatch | the same, 30 samples | 0.971 V (range 0.971 to 1.007) | tt, sample 19 | 0.93 to 1.07 V | 41 mV | extracted |
+| S | hysteresis | rising less falling threshold | 32.7 mV (range 32.7 to 37.5) | ff_hot, 0 C | 20 to 50 mV | 12.5 mV | extracted |
+| S | hysteresis_mismatch | the same, 30 samples | 33.6 mV (range 33.6 to 35.5) | tt, sample 19 | 20 to 50 mV | 13.6 mV | extracted |
+| S | powerup_100us | 0 to vdd in 100 us, release less rising threshold | +45.1 mV | ff_hot | at least 0 | 45.1 mV | extracted |
+| S | powerup_10ms | 0 to vdd in 10 ms, the same | +1.13 mV | ff_hot | at least 0 | 1.13 mV | extracted |
+| S | line_sensitivity | vref, 0.8 to 1.26 V, loaded by the comparator | 3296 ppm/V | ff_hot | at most 10000 ppm/V | 6704 ppm/V | extracted |
+| S | line_sensitivity_typical (stretch) | the same | 2247 ppm/V | tt | at most 2000 ppm/V | missed by 247 ppm/V | extracted |
+| S | fast_detection | 1.2 to 0.85 V in 1 us, edge to reset | 6.07 us | ss_cold | at most 10 us | 3.9 us | extracted, the divider's body capacitance counted twice (2.81 us with Magic's divider as written, by hand) |
+| S | wakeup_time | pd released at vdd, edge to valid reset | 15.4 us | ss_cold | at most 20 us | 4.6 us | extracted |
+| S | wakeup_held | wake-ups at 0.9 V and at vdd | 0 wrong releases | every corner | 0 | met | extracted |
+| S | supply_current_active | mean, pd low | 212 nA | tt | at most 450 nA | 238 nA | extracted |
+| S | supply_current_pd | mean, pd high | 25.9 nA | tt | at most 60 nA | 34.1 nA | extracted |
+| S | function_typical | power-up, dip to 0.9 V, dip to 0.3 V, pd cycle | 0 errors | tt | 0 | met | extracted |
+| S | function_corners | the same | 0 errors | every corner | 0 | met | extracted |
+| S | comparator_stability | slow ramp with seeded supply noise | 0 extra edges | every corner | 0 | met | extracted |
+| S | bias_startup | pd release, and vdd past 0.85 V on a 10 ms ramp | 4.40 us | ss_cold | at most 10 us | 5.6 us | extracted |
+| S | reference_startup | 0 to vdd with a 1 us edge, within 1 % | 136.1 us | ss_cold | at most 200 us | 63.9 us | extracted |
+| S | model_agreement | model V_fall less the transistors' at tt | 0.37 mV | tt | at most 5 mV | 4.63 mV | model bench, model against its own trip run, extracted |
+| S | false_trip (stretch) | 10 ms ramp through the threshold, Rice's formula | below 1e-300 | tt | below 1e-6 | met | model bench, estimate from `.noise` |
+| O | function_hot_dip | function sequence at 70 C | 0 errors | tt, 70 C | 0 | met | extracted |
+| O | bias_startup_high_supply | bias_startup with the ramp ending at 1.26 V | 4.06 us | ss_cold at 1.26 V | at most 10 us | 5.9 us | extracted |
+| O | dip_recovery | dip to 0.3 V, back to 20 mV below the rising threshold | 0 releases | every corner | 0 | met | extracted |
+| O | hysteresis_after_deep_triangle | triangle down to 0.7 V | 33.4 mV (range 33.4 to 35.9) | ss_cold | 20 to 50 mV | 13.4 mV | extracted |
+| O | powerup_between_thresholds | power-up to midway between the thresholds | 0 releases | every corner | 0 | met | extracted |
+| O | deep_dip_150, _300, _450 (cold) | four dips to 0.15, 0.3 or 0.45 V, rest 20 mV below the rising threshold | 0 releases | ss_cold | 0 | met | extracted |
+| O | deep_dip_150, _300, _450 (hot) | the same | 0 releases | tt, 70 C | 0 | met | extracted |
+| O | plateau_below_falling | power-up to 20 mV below the falling threshold | 0 releases | every corner | 0 | met | extracted |
+| O | plateau_below_falling_hot | the same at 70 C | 0 releases | tt, 70 C | 0 | met | extracted |
+| O | hold_release_margin | 10 us to 10 ms power-ups, falling threshold less hold release | 69.5 mV | ss_cold at 70 C | at least 20 mV | 49.5 mV | extracted |
+| O | output_ripple | 0.2 V/ms triangle with 30 mV of 200 kHz ripple | 0 extra edges | every corner | 0 | met | extracted |
+| O | reference_kick | the fast_detection step, largest move of vref | 10.65 mV | ss_cold | at most 20 mV | 9.35 mV | extracted |
 
-The drawn blocks are also signed off alone on their extracted netlists (same CI run, SIGNOFF PASS): the reference's line sensitivity loaded by the extracted comparator (line_sensitivity_extracted, 3291 ppm/V at worst, ff_hot) and the comparator's stability with Gear order 2 (comparator_stability_extracted). Both layouts are DRC clean in the kit's KLayout deck and match their schematics in LVS.
+Each drawn block is also signed off alone on Magic's netlist of its layout (same CI run, SIGNOFF PASS): line_sensitivity_extracted for the reference loaded by the extracted comparator, comparator_stability_extracted for the comparator with Gear order 2, bias_startup_extracted (4.40 us at ss_cold), falling_threshold_dc_extracted for the divider with the extracted reference (0.987 to 1.004 V at DC) and powerup_hold_extracted for the output stage (no release of rst_n below 0.65 V on 100 us and 10 ms ramps; 0.700 V at ff_hot at the lowest). Every layout is DRC clean in the kit's KLayout deck and matches its schematic in LVS.
 
 ### Supply current
 
-The specification sets the current budget at 1.2 V, 27 C and typical. Over the supply range the idd bench gives the following (a `signoff sim` sweep of the idd bench on the circuit of commit ba7c7fa, extracted core, `make datasheet-plots`).
+The specification sets the current budget at 1.2 V, 27 C and typical. Over the supply range the idd bench gives the following (a `signoff sim` sweep of the idd bench on the circuit of commit 0fd26c7, all five blocks extracted, `make datasheet-plots`).
 
 | vdd | tt active | tt pd | ss_cold active | ss_cold pd | ff_hot active | ff_hot pd |
 |---|---|---|---|---|---|---|
-| 1.14 V | 208.6 nA | 31.6 nA | 125.7 nA | 3.2 nA | 767.6 nA | 440.9 nA |
-| 1.20 V | 220.6 nA | 34.0 nA | 133.2 nA | 3.8 nA | 796.2 nA | 453.4 nA |
-| 1.26 V | 233.3 nA | 36.8 nA | 140.8 nA | 4.5 nA | 827.0 nA | 467.5 nA |
+| 1.14 V | 200.9 nA | 24.2 nA | 125.0 nA | 2.5 nA | 654.5 nA | 343.4 nA |
+| 1.20 V | 212.3 nA | 25.9 nA | 132.4 nA | 3.0 nA | 678.5 nA | 351.3 nA |
+| 1.26 V | 224.1 nA | 27.9 nA | 139.8 nA | 3.5 nA | 704.3 nA | 360.4 nA |
 
-At ff_hot (ff, 70 C) leakage dominates: the power-down current is 13 times the typical figure and the active current 3.6 times. Note that a supply budget for the whole chip must take the ff_hot column, not the typical one.
+At ff_hot (ff, 70 C) leakage dominates: the power-down current is 14 times the typical figure and the active current 3.2 times. Note that a supply budget for the whole chip must take the ff_hot column, not the typical one. The ready timer's leakage copy at the reference's drain voltage (design review, R34) took the power-down current at ff_hot and 1.2 V from 453.4 nA at ba7c7fa to 351.3 nA, against an aim of 350 nA; the reference's own zero-VGS leakage is most of what is left.
 
 ## Error model
 
@@ -126,7 +126,7 @@ The noise figures are estimates from `.noise`, since ngspice devices are silent 
 
 ## Curves
 
-The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from the values and waveforms of a sign-off run and from the model's output. Those below come from the CI run of commit e6238e3 (extracted core) with its model bench at tt, and a separate `signoff sim` sweep of the idd bench over the supply on the same circuit (extracted core).
+The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from the values and waveforms of a sign-off run and from the model's output. Those below come from the CI run of commit 0fd26c7 with its model bench at tt, and a separate `signoff sim` sweep of the idd bench over the supply on the same circuit, all with the five blocks extracted.
 
 ![Thresholds against temperature](datasheet_thresholds.png)
 
@@ -140,7 +140,7 @@ The plots are written by `tools/plot_datasheet.py` (`make datasheet-plots`) from
 
 ## Layout
 
-Every block is drawn, each by a short klayout.db script in `layout/` with the kit's PCells, DRC clean in the kit's KLayout deck and matched to its schematic by signoff's LVS. The blocks' sizes are ramis_ref 142 x 146 um, ramis_cmp 203.4 x 37.2 um, ramis_bias 67.3 x 129.2 um, ramis_div 170.6 x 71.9 um and ramis_out 95.3 x 111.3 um, about 0.061 mm² in all. The comparator's input pair is a common-centroid ABBA over BAAB array with dummies, the reference's two M1 halves sit in the middle of the M2 rows with dummies around them, the bias's 1 : 8 pair is a 3 x 3 common centroid in a ring of dummies, and the divider's 136 rhigh strips lie in one array in one direction, the legs interleaved, with a dummy at each end. The top cell, which places the blocks and carries the pins and the LEF, is not drawn yet, so the macro's outline and pin placement are not given here.
+Every block is drawn, each by a short klayout.db script in `layout/` with the kit's PCells, DRC clean in the kit's KLayout deck and matched to its schematic by signoff's LVS. The blocks' sizes are ramis_ref 142 x 146 um, ramis_cmp 203.4 x 37.2 um, ramis_bias 67.3 x 129.2 um, ramis_div 170.6 x 71.9 um and ramis_out 95.3 x 111.2 um, about 0.061 mm² in all. The comparator's input pair is a common-centroid ABBA over BAAB array with dummies, the reference's two M1 halves sit in the middle of the M2 rows with dummies around them, the bias's 1 : 8 pair is a 3 x 3 common centroid in a ring of dummies, and the divider's 136 rhigh strips lie in one array in one direction, the legs interleaved, with a dummy at each end. The top cell, which places the blocks and carries the pins and the LEF, is not drawn yet, so the macro's outline and pin placement are not given here.
 
 ![Reference layout](ramis_ref_layout.png)
 
@@ -154,5 +154,5 @@ Every block is drawn, each by a short klayout.db script in `layout/` with the ki
 
 - The macro draws its current from the monitored supply, so vdd needs no more than the usual decoupling of the core rail. A supply source impedance of 10 Ω was simulated.
 - The threshold is set before trim. The 4-bit trim of the divider is not built.
-- A dip below the hold's level (0.805 V at ss_cold on a 0.1 V/ms fall, from a scratch copy of the cs_drag run) asserts the low-supply hold again, which restarts the ready timer, so reset is released up to about 0.2 ms after the supply is back (0.17 ms after the function bench's dip to 0.3 V at ss_cold). After a shallower dip only the wake-up timer runs, and reset is released within 0.1 ms of the recovery from 0.9 V at every corner (function bench).
+- A dip below the hold's level asserts the low-supply hold again, which restarts the ready timer, so reset is released that much later after the supply is back. With the comparator reading "supply low" the strong pull-up is on, and the extracted output stage alone asserts the hold below 0.70 to 0.81 V at DC over the three corners at 0 and 70 C. The ready timer runs 97 to 150 us at ss_cold, 7 to 8 us at tt and under 1 us at ff_hot from the hold's release (out_hold on the extracted output stage, 100 us and 10 ms ramps). After a shallower dip only the wake-up timer runs (function bench).
 - pd must be driven rail to rail from vdd logic (simulated with 10 ns edges through 1 kΩ). While pd is high the reference stays on and reset is asserted.

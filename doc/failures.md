@@ -244,12 +244,12 @@ Each entry is a failure met while building the circuit, with its cause and the f
 ## Ready timer's leakage copy at the full supply
 
 - Seen in: the fifth design review (R34): xrleak ran at 0.935 V of VDS, where DIBL made it 5 to 5.8 times an M3 unit of the reference, 87 nA of the macro's 467.5 nA in power-down at ff_hot.
-- Fix, in ramis_out: a quarter-width copy of the reference's M3, M4 and M5 stack, whose cascodes hold its drain near 45 mV, with its source at vss, into a PMOS mirror that charges xrcap.
+- Fix, in ramis_out: a quarter-width copy of the reference's M3, M4 and M5 stack, whose cascodes hold its drain near 45 mV, with its source at vss, into a PMOS mirror that charges xrcap. With the hold and timer repairs of the entries below, the macro draws 351.3 nA in power-down at ff_hot and 1.2 V (453.4 nA at ba7c7fa, aim 350 nA) and 25.9 nA at tt (33.9 nA), and 678.5 nA active at ff_hot (796.2 nA); idd sweep of 0fd26c7, all five blocks extracted. The reference's own zero-VGS leakage, 256.9 nA at ff_hot (ref_start), is most of the rest.
 - Attempt 1, 1 : 4 mirror and 42 fF: the timer, from the hold's fall to rdone's rise, ran 106 us in powerup_100us at ss_cold (schematic), shorter than reference_startup there (136.4 us).
 - Attempt 2, 1 : 4 and 50 fF: 147 us in the same run on the schematic. On the extracted ramis_out it ran 469 us at ss_cold in out_hold (hold released at 90.8 us of the 100 us ramp, rdone at 559.7 us), on the copy's steady 18 pA (71 pA out of the mirror at 0.45 V, DC), and the whole-circuit trip deck at ss_cold and 0 C did not release rst_n before its falling leg at 0.5 ms.
 - Attempt 3, 1 : 16: rdone had not risen 400 us after the ramp (out_hold at ss_cold, extracted, the output widened by hand).
 - Attempt 4, 1 : 8 (xrmo 8u/4u) and 50 fF: 206 to 229 us from the hold's release at ss_cold, 10 to 13 us at tt and 0.8 to 0.9 us at ff_hot (out_hold, extracted). The ripple deck at ss_cold, which starts its triangle 0.32 ms after the start of its 100 us power-up, found rst_n not yet released; xrcap carries 34 fF of wiring in the drawn cell besides its MIM.
-- Attempt 5, kept, 1 : 8 and 25 fF: the ripple and plateau decks at ss_cold release in time (signoff sim). The timer stays longer than the reference's start at ss_cold (136 us from a 1 us edge, ref_start) but not at tt (21.6 us against about 8 us from the hold's release); the comparator's own decision then waits for vref, as before this repair, and no row moved.
+- Attempt 5, kept, 1 : 8 and 25 fF: 97 to 150 us from the hold's release at ss_cold, 7 to 8 us at tt and 0.5 to 0.6 us at ff_hot (out_hold, extracted, with the detecting inverter of the entry on the run that stopped as the ready timer ended), and the ripple and plateau decks at ss_cold release in time. The reference's own start from a 1 us edge is 136 us at ss_cold and 21.6 us at tt (ref_start); on the power-up ramps the reference runs from about 0.4 V, long before the hold lets go, and every power-up and dip row is met in the signoff run of the whole configuration.
 
 ## Hysteresis near its upper limit
 
@@ -268,7 +268,7 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Seen in: hold_release at ss_cold with ramis_out extracted, after the repair above: the hold did not let go before the deck's stop (1.046 V at 0 C, 1.059 V at 70 C) on the 10 us ramp, nor on the 100 us ramp at 0 C, and let go at 0.978 V on the 1 ms ramp, 8 mV below the falling threshold (signoff sim). At 4b5973b the same row gave 41.0 mV.
 - Cause: at ss_cold the diode stack and the sink run on tenths of a nA, so hsense lags the supply on ramps of up to 1 ms, and the short pull-downs need about half the supply on hsense to outrun the strong pull-up, whose current grows with the supply about as fast as hsense does.
 - Tried, each on a copy of the extracted netlist (hold_release at ss_cold and 0 C on the 10 and 100 us ramps, and out_hold at ff_hot): wider short pull-downs (three 1u or 2u/0.13u, two 1u/0.13u) let go at 1.02 to 1.03 V on 10 us. Longer ones (a single 0.3u/2u, two 0.3u/1u, two 1u/0.5u, two or three 0.3u/0.5u) let go at 0.52 to 0.78 V at ss_cold, but let rst_n of the cell alone rise at 0.22 to 0.59 V on the 10 ms ramp at ff_hot. The weak pull-up gated from hd1, or as two 0.15u/5u, changed nothing at ss_cold, nor did 3.4 to 6.8 fF from vdd to hsense. The diode stack and sink at eight times the current (8u/2u diodes, 18.4u of sink) with five 0.3u/0.25u pull-downs and 40 fF from vdd to hsense let go at 0.74 to 0.93 V at ss_cold with rst_n at 0.685 V at ff_hot, but the stack drew 197 nA at ff_hot (DC).
-- Fix: the diode stack and sink at twice the current (2u/2u diodes, two 2.3u/1u sinks), the three 0.3u/0.13u pull-downs, and xhkick, 40 fF from vdd to hsense, which makes hsense follow ramps of 10 us to 1 ms. On a copy of the extracted netlist the hold lets go at 0.80 to 0.92 V at ss_cold and 0 C and at 0.85 to 0.93 V at 70 C, and rst_n of the cell alone first rises at 0.700 V at ff_hot, 0.763 V at tt and 0.850 V at ss_cold on the 10 ms ramp (signoff run of the output stage's configuration). The hold's DC levels (the extracted cell, strong pull-up on) are assert from 0.10 to 0.15 V and release at 0.70 to 0.81 V over the corners and 0 to 70 C.
+- Fix: the diode stack and sink at twice the current (2u/2u diodes, two 2.3u/1u sinks), the three 0.3u/0.13u pull-downs, and xhkick, 40 fF from vdd to hsense, which makes hsense follow ramps of 10 us to 1 ms. In the signoff run of the whole configuration the hold lets go at 0.77 to 0.91 V at ss_cold and 0 C and at 0.82 to 0.93 V at 70 C (hold_release_margin 69.5 mV), and rst_n of the cell alone first rises at 0.700 V at ff_hot, 0.763 V at tt and 0.847 V at ss_cold on the 10 ms ramp (signoff run of the output stage's configuration). The hold's DC levels (the extracted cell, strong pull-up on) are assert from 0.10 to 0.15 V and release at 0.70 to 0.81 V over the corners and 0 to 70 C.
 
 ## Wake-up time of the drawn output stage
 
@@ -284,3 +284,11 @@ Each entry is a failure met while building the circuit, with its cause and the f
 - Tried, each on a copy of the extracted netlist: 10 fF on rdn, and the inverter at 0.15u/4u. Both runs finish with 0 releases and the same release levels within 0.1 mV.
 - Fix: the inverter at 0.15u/4u, which needs no new net in the drawn cell. The signoff run that followed is the one the README gives.
 
+
+## Figures moved by the drawn blocks
+
+Compared with the CI run of 4b5973b, where ramis_bias, ramis_div and ramis_out were simulated from their schematics, these figures moved by more than a tenth of their margin in the signoff run of the whole configuration at 0fd26c7 (all five blocks extracted):
+- hysteresis and hold_release_margin moved by design (entries on the hysteresis near its upper limit and on the low-supply hold on fast ramps); fast_detection (2.24 us at tt to 6.07 us at ss_cold) and wakeup_time (14.8 to 15.4 us) are explained in the entries on the extracted divider and on the wake-up time.
+- supply_current_pd at tt, 33.9 to 25.9 nA: the ready timer's leakage copy at the reference's drain voltage (R34).
+- bias_startup at ss_cold, 3.17 to 4.40 us: ramis_bias alone, extracted, gives the same 4.40 us (its own configuration), so the drawn cell is the cause; we have not traced which of its 419 fF of wiring sets it.
+- reference_kick at ss_cold, 8.80 to 10.65 mV: the same deck gives 10.12 mV with the divider's schematic and 10.34 mV with ramis_out's schematic (signoff sim), so neither block alone accounts for the change; not traced further.
