@@ -30,7 +30,7 @@ The figures below come from the CI run of commit 0fd26c7 (a clean clone, `bash .
 | Row | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|
 | falling_threshold | 0.988 to 1.000 V | ss_cold 0 C, ss_cold 70 C | 0.93 to 1.07 V | met |
-| falling_threshold_mismatch | 0.971 to 1.007 V | 30 samples | 0.93 to 1.07 V | met |
+| falling_threshold_mismatch | 0.971 to 1.007 V, σ 9.1 mV | 30 samples | 0.93 to 1.07 V | met |
 | hysteresis | 32.7 to 37.5 mV | ff_hot 0 C, ss_cold 70 C | 20 to 50 mV | met |
 | hysteresis_mismatch | 33.6 to 35.5 mV | 30 samples | 20 to 50 mV | met |
 | powerup_100us | +45.1 mV | ff_hot | at least 0 | met |

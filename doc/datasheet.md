@@ -58,7 +58,7 @@ Every row below is a row of the specification (marked S) or one of our own (O). 
 | | Row | Condition | Worst figure | Worst corner | Limit | Margin | Source |
 |---|---|---|---|---|---|---|---|
 | S | falling_threshold | 0.1 V/ms triangle, before trim | 0.988 V (range 0.988 to 1.000) | ss_cold, 0 C | 0.93 to 1.07 V | 58 mV | extracted |
-| S | falling_threshold_mismatch | the same, 30 samples | 0.971 V (range 0.971 to 1.007) | tt, sample 19 | 0.93 to 1.07 V | 41 mV | extracted |
+| S | falling_threshold_mismatch | the same, 30 samples | 0.971 V (range 0.971 to 1.007, σ 9.1 mV) | tt, sample 19 | 0.93 to 1.07 V | 41 mV | extracted |
 | S | hysteresis | rising less falling threshold | 32.7 mV (range 32.7 to 37.5) | ff_hot, 0 C | 20 to 50 mV | 12.5 mV | extracted |
 | S | hysteresis_mismatch | the same, 30 samples | 33.6 mV (range 33.6 to 35.5) | tt, sample 19 | 20 to 50 mV | 13.6 mV | extracted |
 | S | powerup_100us | 0 to vdd in 100 us, release less rising threshold | +45.1 mV | ff_hot | at least 0 | 45.1 mV | extracted |
@@ -106,20 +106,20 @@ At ff_hot (ff, 70 C) leakage dominates: the power-down current is 14 times the t
 
 ## Error model
 
-`model/ramis_model.py` (the model bench, `make model`) predicts the thresholds from the reference, divider and comparator simulated alone at the corner, as V_fall = c Vbe + (vref + Vos)/k_high less the supply's travel during the comparator's decision delay on the 0.1 V/ms ramp. It runs the trip deck's circuit itself and compares the two. `doc/model.md` gives its decks and limits. The tt column comes from the model bench of the CI run, and the ss_cold and ff_hot columns from `make model-corners` (`signoff sim` of the same bench) on the same circuit, all on the extracted core.
+`model/ramis_model.py` (the model bench, `make model`) predicts the thresholds from the reference, divider and comparator simulated alone at the corner, as V_fall = c Vbe + (vref + Vos)/k_high less the supply's travel during the comparator's decision delay on the 0.1 V/ms ramp. It runs the trip deck's circuit itself and compares the two. `doc/model.md` gives its decks and limits. The tt column comes from the model bench of the CI run of 0fd26c7, and the ss_cold and ff_hot columns from `make model-corners` (`signoff sim` of the same bench) on the same circuit, all with the five blocks extracted; the tt figures of both runs agree to the last digit printed.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | model V_fall on the ramp | 0.99691 V | 0.98830 V | 0.99054 V |
-| transistors' V_fall (same run) | 0.99674 V | 0.98785 V | 0.99038 V |
-| falling_error_mv | 0.16 mV | 0.44 mV | 0.16 mV |
-| mismatch σ of V_fall (reference, divider, comparator) | 8.38 mV (7.10, 2.70, 3.53) | 8.89 mV | 8.09 mV |
+| transistors' V_fall (same run) | 0.99654 V | 0.98759 V | 0.99022 V |
+| falling_error_mv | 0.37 mV | 0.70 mV | 0.32 mV |
+| mismatch σ of V_fall (reference, divider, comparator) | 8.31 mV (7.10, 2.52, 3.51) | 8.42 mV | 8.37 mV |
 | V_fall over 0 to 70 C, at DC | 4.6 mV | 12.0 mV | 8.6 mV |
-| input noise after the comparator's shaping, estimate from `.noise` | 66.8 uV rms | 81.4 uV rms | 38.9 uV rms |
-| hysteresis step at the comparator input | 12.7 mV | 11.7 mV | 13.6 mV |
-| false trip on a 10 ms ramp, log10, estimate from `.noise` | −7879 | −4452 | −26488 |
+| input noise after the comparator's shaping, estimate from `.noise` | 66.4 uV rms | 80.8 uV rms | 34.4 uV rms |
+| hysteresis step at the comparator input | 10.2 mV | 9.3 mV | 10.9 mV |
+| false trip on a 10 ms ramp, log10, estimate from `.noise` | −5116 | −2886 | −21733 |
 
-Over the three corners at one temperature the model's V_fall spreads by 10.4 mV at 0 C, 1.7 mV at 27 C and 10.2 mV at 70 C. Mismatch is the largest term, and the reference carries most of it. The model's σ of 8.4 mV at tt lies close to the 8.8 mV of the 30 whole-circuit samples in the CI run.
+Over the three corners at one temperature the model's V_fall spreads by 10.4 mV at 0 C, 1.7 mV at 27 C and 10.2 mV at 70 C. Mismatch is the largest term, and the reference carries most of it. The model's σ of 8.3 mV at tt lies close to the 9.1 mV of the 30 whole-circuit samples in the CI run.
 
 The noise figures are estimates from `.noise`, since ngspice devices are silent in transient. The false-trip figure comes from Rice's formula on the shaped spectrum, with the hysteresis step held as the margin for the whole 10 ms. It is far below any figure that can be printed, so the bench prints the bound 1e-300 with its log10 beside it.
 

@@ -33,35 +33,35 @@ The false-trip figure is an estimate from `.noise`. The noise of vref, of the ta
 
 ## Results
 
-These are from `make model-corners` (`signoff sim` of the bench at tt, ss_cold and ff_hot, each at its own supply and temperature, extracted core). The transistor figures are the model bench's own runs of the trip deck's circuit.
+These are from `make model-corners` (`signoff sim` of the bench at tt, ss_cold and ff_hot, each at its own supply and temperature) on the circuit of commit 0fd26c7 with all five blocks extracted. The transistor figures are the model bench's own runs of the trip deck's circuit.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vref at V_fall (mV) | 199.55 | 186.00 | 212.43 |
-| line sensitivity at V_fall (ppm/V) | 2149 | 1368 | 3321 |
+| line sensitivity at V_fall (ppm/V) | 2159 | 1512 | 3320 |
 | vref slope, 0 to 70 C (uV/C) | 421 | 460 | 362 |
-| c Vbe (V) | 0.4030 | 0.4343 | 0.3534 |
-| k_high, k_low | 0.3347, 0.3177 | 0.3333, 0.3165 | 0.3354, 0.3183 |
+| c Vbe (V) | 0.4030 | 0.4343 | 0.3533 |
+| k_high, k_low | 0.3347, 0.3220 | 0.3333, 0.3207 | 0.3354, 0.3225 |
 | Vos, Vos_rise (mV) | -0.42, 2.12 | -0.97, 1.27 | 1.53, 4.17 |
-| decision delay, falling and rising (us) | 10.4, 13.2 | 12.4, 15.7 | 8.2, 12.8 |
+| decision delay, falling and rising (us) | 10.4, 13.1 | 12.4, 15.6 | 8.2, 12.7 |
 | model V_fall at DC (V) | 0.99795 | 0.98954 | 0.99136 |
 | model V_fall on the ramp (V) | 0.99691 | 0.98830 | 0.99054 |
-| transistors' V_fall (V) | 0.99674 | 0.98785 | 0.99038 |
-| falling_error_mv | 0.16 | 0.44 | 0.16 |
-| model V_rise on the ramp, transistors' V_rise (V) | 1.03946, 1.03944 | 1.0281, 1.0288 | 1.0355, 1.0351 |
+| transistors' V_fall (V) | 0.99654 | 0.98759 | 0.99022 |
+| falling_error_mv | 0.37 | 0.70 | 0.32 |
+| model V_rise on the ramp, transistors' V_rise (V) | 1.03102, 1.03110 | 1.0202, 1.0210 | 1.0265, 1.0261 |
 | temperature spread of V_fall at DC, 0 to 70 C (mV) | 4.6 | 12.0 | 8.6 |
-| mismatch σ of V_fall (mV) | 8.38 | 8.89 | 8.09 |
-| reference, divider, comparator shares of σ (mV) | 7.10, 2.70, 3.53 | 7.44, 2.47, 4.21 | 7.03, 3.06, 2.58 |
-| input noise after the comparator's shaping (uV rms) | 66.8 | 81.4 | 38.9 |
-| of which reference, tap, comparator (uV rms) | 32.0, 27.7, 51.6 | 37.7, 35.2, 63.0 | 17.1, 14.6, 31.8 |
-| hysteresis step at the comparator input (mV) | 12.72 | 11.65 | 13.60 |
-| false_trip_10ms, log10 | -7879 | -4452 | -26488 |
+| mismatch σ of V_fall (mV) | 8.31 | 8.42 | 8.37 |
+| reference, divider, comparator shares of σ (mV) | 7.10, 2.52, 3.51 | 7.44, 2.30, 3.22 | 7.03, 2.86, 3.52 |
+| input noise after the comparator's shaping (uV rms) | 66.4 | 80.8 | 34.4 |
+| of which reference, tap, comparator (uV rms) | 32.0, 26.9, 51.6 | 37.9, 33.6, 62.9 | 16.3, 11.5, 27.9 |
+| hysteresis step at the comparator input (mV) | 10.19 | 9.31 | 10.87 |
+| false_trip_10ms, log10 | -5116 | -2886 | -21733 |
 
 The process spread of V_fall at DC, over the three corners at the same temperature, is 10.4 mV at 0 C, 1.7 mV at 27 C and 10.2 mV at 70 C (`python3 model/ramis_model.py --spread build/model`). Each corner's comparator offset is taken at that corner's own temperature.
 
-At tt the model's DC thresholds at 0, 27 and 70 C are 0.9934, 0.9979 and 0.9968 V, a spread of 4.6 mV. The trip bench on the same circuit (`signoff sim` of trip at tt, extracted core) gives 0.9920, 0.9967 and 0.9963 V, a spread of 4.8 mV, and about 1 mV lower throughout by the decision delay.
+At tt the model's DC thresholds at 0, 27 and 70 C are 0.9934, 0.9979 and 0.9968 V, a spread of 4.6 mV. The trip bench on the same circuit (the CI run of 0fd26c7) gives 0.9918, 0.9965 and 0.9961 V, a spread of 4.8 mV, and about 1 to 1.6 mV lower throughout by the decision delay.
 
-The mismatch σ of 8.4 mV at tt agrees with the 8.8 mV of the whole circuit over 30 samples of the trip bench in the CI runs of commits ba7c7fa and e6238e3 (README, Results). The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found.
+The mismatch σ of 8.3 mV at tt agrees with the 9.1 mV of the whole circuit over 30 samples of the trip bench in the CI run of 0fd26c7. The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found. The hysteresis step is smaller than at e6238e3 (12.7 mV at tt) because the hysteresis segment is shorter.
 
 The bench takes 72 s wall and 72 s of CPU at tt on one core (`make model`), about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
 
