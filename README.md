@@ -1,8 +1,8 @@
 # RAMIS
 
-RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets a hysteresis of about 35 mV by a resistor ratio, and the comparator adds 2 to 3 mV of its own at its input. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
+RAMIS is a brown-out and power-on-reset hard macro for the 1.2 V core domain of an image-sensor chip on IHP SG13G2. It holds `rst_n` low while the supply is below its falling threshold of 1.00 V, during power-up and during power-down. The supply is divided by an rhigh string headed by an npn13G2 junction and compared with a multi-self-cascoded NMOS reference that runs from the monitored supply itself, so the detector keeps working while the rail sags. The reference is PTAT in this kit, and the junction's share of the string cancels that slope, so the threshold follows V_fall = c Vbe + vref/k. The divider ratio switches with the comparator's decision, which sets about 24 mV of the hysteresis by a resistor ratio, and the comparator adds 2 to 3 mV of its own at its input; with its decision delay on a 0.1 V/ms ramp the hysteresis measures 33 to 38 mV. It covers a supply of 1.14 to 1.26 V and 0 to 70 C, and it has a power-down pin with a defined wake-up time.
 
-Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. The core, reference and comparator, is drawn by two klayout.db scripts with the kit's PCells, and every whole-circuit run simulates its extracted netlists. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`.
+Every circuit is hand-written SPICE on sg13_lv devices and the kit's npn13G2, rhigh and MIM parts, except `cells/ramis_div.spice`, which `tools/write_divider.py` writes from unit counts. All five blocks are drawn, each by a short klayout.db script with the kit's PCells, and every whole-circuit run simulates their extracted netlists; the top cell with its pins and LEF is not drawn yet. The circuit meets its threshold over corners and temperature. The rows that it does not meet yet are listed below and in `signoff/pending`.
 
 RAMIS contains no synthesised logic. Its timers, low-supply hold and output gating are transistors in ramis_out and are simulated in every whole-circuit run, so the project has no RTL, OpenROAD flow or logic fault. The datasheet, `doc/datasheet.md`, gives every figure with its condition, worst corner, margin and source.
 
