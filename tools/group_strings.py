@@ -95,6 +95,7 @@ def body_strips(strips, caps, fixed, free_ends):
     floating = sorted({net for pair in coupling for net in pair} - touched)
     real = [index for index, (ends, _, _) in enumerate(strips)
             if ends[0] != ends[1] and not set(ends) & free_ends]
+
     def pairing(index, body):
         first, second = (coupling[(body, end)] for end in strips[index][0])
         return 1 + 1e-3 * min(first, second) / max(first, second) if first > 0 and second > 0 else 0
@@ -164,7 +165,7 @@ def group(extracted, schematic, cell):
         else:
             others.append((nodes, model, params, line))
 
-    # nets that any other device, a port or a floating-net resistor touches stay
+    # nets that a port or any other device touches stay
     fixed = set(ports)
     for nodes, *_ in others:
         fixed.update(nodes)

@@ -188,7 +188,7 @@ make function   # the drawn blocks, then the whole circuit at typical: threshold
 make check      # the tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (72 s on one core), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of 0fd26c7, its model run and an idd sweep of the same circuit, all with the five blocks extracted, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it took 25 minutes and 137.5 minutes of CPU (the CI run above), most of it the whole-circuit configuration, so 2 cores need about 70 minutes. `make function` runs four whole-circuit decks one after the other, about 5 minutes.
+`make gds` builds the layouts into `build/gds/`, which is never committed. `make crossings` runs the shortest bench of each block at the crossings of the ranges that the sign-off corners leave out (`benches/crossings.toml`, results in `doc/crossings.md`). `make vth-sweep` repeats the sg13_lv threshold sweep that sets the reference's device order (about 4 minutes on 2 cores). `make vfall-plot` runs the reference and divider at DC over corners and temperature and writes `doc/vfall_temp.png`. `make model` runs the trip-point model bench at typical (1.6 minutes on one core in the CI run of 0fd26c7), and `make model-corners` runs it at the three corners and prints the process spread of the falling threshold. `make datasheet-plots` runs the idd bench at tt, ss_cold and ff_hot over supplies of 1.14 to 1.26 V (15 runs, about 4 minutes on 2 cores) and then `tools/plot_datasheet.py`, which writes the datasheet's `doc/datasheet_*.png` from that sweep and from the spec folder of the last `make signoff`, with the model's mismatch spread over the histogram when `MODEL_JSON` names the model's output. The committed PNGs come from the CI run of 0fd26c7, its model run and an idd sweep of the same circuit, all with the five blocks extracted, and each title names its run. `bash .ci/run` is what CI runs: it installs the Python packages, runs `make check` and prints `signoff/pending`. On 8 cores it took 25 minutes and 137.5 minutes of CPU (the CI run above), most of it the whole-circuit configuration, so 2 cores need about 70 minutes. `make function` runs the trip deck at tt (three temperatures) and the function deck at tt and at 70 C, about 4 minutes on 8 cores by the bench table's times.
 
 ## Layout of the repository
 

@@ -63,7 +63,7 @@ At tt the model's DC thresholds at 0, 27 and 70 C are 0.9934, 0.9979 and 0.9968 
 
 The mismatch σ of 8.3 mV at tt agrees with the 9.1 mV of the whole circuit over 30 samples of the trip bench in the CI run of 0fd26c7. The reference gives most of it, as the split in `doc/reference.md` (section Mismatch) found. The hysteresis step is smaller than at e6238e3 (12.7 mV at tt) because the hysteresis segment is shorter.
 
-The bench takes 72 s wall and 72 s of CPU at tt on one core (`make model`), about 36 s of it the trip deck's circuit and 29 s the comparator's mismatch deck.
+The bench took 1.6 minutes at tt on one core in the CI run of 0fd26c7, with all five blocks extracted.
 
 The planted fault `tests/faults/div_hysteresis_on_sleep.patch` wires the divider's hysteresis switch to `sleep` in place of `ok` at the top level. `sleep` is low whenever the macro is awake, so the segment stays in the string and the macro falls at the low ratio, c Vbe + vref/k_low. The model's divider deck drives `ok` itself and still takes k_high, so by the resistor ratios the two part by vref (1/k_low - 1/k_high) = 0.1996 V x (2.990 - 2.828) = 32 mV. With the patch applied to a copy, the bench at tt gives 1.0289 V for the transistors against the model's 0.9969 V, and model_agreement fails with 32.0 mV (`signoff sim`, extracted core). The falling_threshold row alone would still pass, at 1.029 V.
 
