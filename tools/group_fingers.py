@@ -40,8 +40,12 @@ def number(text):
         raise NetlistError(f"not a number: {text}") from None
 
 
-def read_subckt(path, cell):
-    """Device lines of one subcircuit as (name, nodes, model, params, line)."""
+def read_subckt(path, cell, kinds="xc"):
+    """Device lines of one subcircuit as (name, nodes, model, params, line).
+
+    kinds are the first letters of the lines allowed. A capacitor or resistor line has two nets and
+    a value; its model is "c" or "r" and its value is params["value"].
+    """
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -61,12 +65,14 @@ def read_subckt(path, cell):
             continue
         if not inside:
             continue
-        if head[0] not in "xc":
+        if head[0] not in kinds:
             raise NetlistError(f"{path}: unexpected line in {cell}: {line}")
         params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         plain = [word for word in words[1:] if "=" not in word]
-        if head[0] == "c":
-            devices.append((words[0], plain[:2], "c", params, line))
+        if head[0] in "cr":
+            if len(plain) != 3:
+                raise NetlistError(f"{path}: expected two nets and a value: {line}")
+            devices.append((words[0], plain[:2], head[0], dict(params, value=plain[2]), line))
             continue
         if len(plain) < 3:
             raise NetlistError(f"{path}: device without nodes and model: {line}")

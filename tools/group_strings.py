@@ -28,48 +28,12 @@ from collections import defaultdict
 import numpy
 from scipy.optimize import linear_sum_assignment
 
-from group_fingers import NetlistError, number
+from group_fingers import NetlistError, number, read_subckt
 from write_divider import OFFSET_KOHM, PIECE_UNITS, SLOPE_KOHM_PER_UM
 
 
 def strip_kohm(length_um):
     return OFFSET_KOHM + SLOPE_KOHM_PER_UM * length_um
-
-
-def read_cell(path, cell):
-    """The cell's header line and its devices as (kind, nodes, model, params, line); kind x, c or r."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
-    header, inside, devices = None, False, []
-    for line in lines:
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            header = line if inside else header
-            continue
-        if head.startswith(".ends"):
-            inside = False
-            continue
-        if not inside:
-            continue
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        plain = [word for word in words[1:] if "=" not in word]
-        if head[0] in "cr":
-            if len(plain) != 3 or params:
-                raise NetlistError(f"{path}: expected two nets and a value: {line}")
-            devices.append((head[0], plain[:2], head[0], {"value": plain[2]}, line))
-        elif head[0] == "x" and len(plain) >= 3:
-            devices.append(("x", plain[:-1], plain[-1], params, line))
-        else:
-            raise NetlistError(f"{path}: unexpected line in {cell}: {line}")
-    if header is None:
-        raise NetlistError(f"{path} holds no subcircuit {cell}")
-    return header, devices
 
 
 def body_strips(strips, caps, fixed, free_ends):
@@ -150,13 +114,14 @@ def chains(strips, fixed):
 
 
 def group(extracted, schematic, cell):
-    header, devices = read_cell(extracted, cell)
+    devices = read_subckt(extracted, cell, kinds="xcr")
+    header = next(line.rstrip() for line in open(extracted) if line.split()[:2] == [".subckt", cell])
     ports = set(header.split()[2:])
     strips, caps, others, resistors = [], [], [], []
-    for kind, nodes, model, params, line in devices:
-        if kind == "c":
+    for _, nodes, model, params, line in devices:
+        if model == "c":
             caps.append((nodes[0], nodes[1], number(params["value"])))
-        elif kind == "r":
+        elif model == "r":
             resistors.append(line)
         elif model == "rhigh":
             if len(nodes) != 3 or "l" not in params or "w" not in params:
@@ -229,7 +194,7 @@ def group(extracted, schematic, cell):
                     summed[tuple(sorted((one, two)))] += value * share_one * share_two
 
     wanted = {}
-    for kind, nodes, model, params, line in read_cell(schematic, cell)[1]:
+    for _, nodes, model, params, line in read_subckt(schematic, cell):
         if model.lower() == "npn13g2":
             wanted[tuple(nodes)] = {key.lower(): value for key, value in params.items()}
 
