@@ -63,9 +63,11 @@ Every row below is a row of the specification (marked S) or one of our own (O). 
 | S | hysteresis_mismatch | the same, 30 samples | 33.6 mV (range 33.6 to 35.5) | tt, sample 19 | 20 to 50 mV | 13.6 mV | extracted |
 | S | powerup_100us | 0 to vdd in 100 us, release less rising threshold | +45.1 mV | ff_hot | at least 0 | 45.1 mV | extracted |
 | S | powerup_10ms | 0 to vdd in 10 ms, the same | +1.13 mV | ff_hot | at least 0 | 1.13 mV | extracted |
-| S | line_sensitivity | vref, 0.8 to 1.26 V, loaded by the comparator | 3296 ppm/V | ff_hot | at most 10000 ppm/V | 6704 ppm/V | extracted |
+| S | line_sensitivity | vref, 0.8 to 1.26 V, loaded by the comparator, at tt, ss_cold and ff_hot | 3296 ppm/V | ff_hot | at most 10000 ppm/V | 6704 ppm/V | extracted |
+| S | line_sensitivity over temperature | the same, at tt, ss and ff each at 0, 27 and 70 C | 5121 ppm/V | ff, 0 C | at most 10000 ppm/V | 4879 ppm/V | extracted, `signoff sim` on commit b0b512f (see below) |
 | S | line_sensitivity_typical (stretch) | the same | 2247 ppm/V | tt | at most 2000 ppm/V | missed by 247 ppm/V | extracted |
-| S | fast_detection | 1.2 to 0.85 V in 1 us, edge to reset | 6.07 us | ss_cold | at most 10 us | 3.9 us | extracted, the divider's body capacitance counted twice (2.81 us with Magic's divider as written, by hand) |
+| S | fast_detection | the corner's supply to 0.85 V in 1 us, edge to reset | 6.07 us | ss_cold, from 1.14 V | at most 10 us | 3.9 us | extracted, the divider's body capacitance counted twice (2.81 us from 1.14 V with Magic's divider as written, by hand) |
+| S | fast_detection from 1.2 V | 1.2 to 0.85 V in 1 us, edge to reset | 7.44 us | ss_cold at 1.2 V | at most 10 us | 2.56 us | extracted as above, `signoff sim` on commit b0b512f (see below) |
 | S | wakeup_time | pd released at vdd, edge to valid reset | 15.4 us | ss_cold | at most 20 us | 4.6 us | extracted |
 | S | wakeup_held | wake-ups at 0.9 V and at vdd | 0 wrong releases | every corner | 0 | met | extracted |
 | S | supply_current_active | mean, pd low | 212 nA | tt | at most 450 nA | 238 nA | extracted |
@@ -88,7 +90,17 @@ Every row below is a row of the specification (marked S) or one of our own (O). 
 | O | plateau_below_falling_hot | the same at 70 C | 0 releases | tt, 70 C | 0 | met | extracted |
 | O | hold_release_margin | 10 us to 10 ms power-ups, falling threshold less hold release | 69.5 mV | ss_cold at 70 C | at least 20 mV | 49.5 mV | extracted |
 | O | output_ripple | 0.2 V/ms triangle with 30 mV of 200 kHz ripple | 0 extra edges | every corner | 0 | met | extracted |
-| O | reference_kick | the fast_detection step, largest move of vref | 10.65 mV | ss_cold | at most 20 mV | 9.35 mV | extracted |
+| O | reference_kick | the fast_detection step from the corner's supply, largest move of vref | 10.65 mV | ss_cold | at most 20 mV | 9.35 mV | extracted |
+
+The detect deck steps from the corner's own supply, so the fast_detection row starts at 1.14 V at ss_cold and at 1.26 V at ff_hot. From 1.2 V, the specification's start level, the same deck gives 4.63 us at tt, 7.44 us at ss_cold and 2.83 us at ff_hot, and vref moves by 12.3 mV at most, at ss_cold. These come from `signoff sim signoff/ramis.toml detect --samples 0` on commit b0b512f, whose netlists are those of the CI run, with `--at vdd=1.2` at ss_cold and ff_hot. Run at the corner's own supply on the same commit, the deck repeats the CI run's 6.07 us and 10.65 mV at ss_cold.
+
+The line_sensitivity row runs at the three sign-off corners only, and none of the crossings pairs ff with 0 C. The reference's line sensitivity rises toward 0 C, and ff at 0 C lies inside the specification's ranges. A `signoff sim` of ref_line on commit b0b512f at the tt, ss_cold and ff_hot corners, each with `--at temp=0,27,70`, gives the following in ppm/V (the bench sweeps the supply itself).
+
+| Process | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | 2991 | 2247 | 2263 |
+| ss | 1188 | 849 | 989 |
+| ff | 5121 | 3672 | 3296 |
 
 Each drawn block is also signed off alone on Magic's netlist of its layout (same CI run, SIGNOFF PASS): line_sensitivity_extracted for the reference loaded by the extracted comparator, comparator_stability_extracted for the comparator with Gear order 2, bias_startup_extracted (4.40 us at ss_cold), falling_threshold_dc_extracted for the divider with the extracted reference (0.987 to 1.004 V at DC) and powerup_hold_extracted for the output stage (no release of rst_n below 0.65 V on 100 us and 10 ms ramps; 0.700 V at ff_hot at the lowest). Every layout is DRC clean in the kit's KLayout deck and matches its schematic in LVS.
 
