@@ -73,9 +73,9 @@ The drawn blocks alone (same CI run) end SIGNOFF PASS, each on Magic's netlist o
 
 The deep-dip rows dip four times in each deck (50 and 500 us, with 100 us and 1 ms recoveries). Each dip comes back to 20 mV below the rising threshold that the deck measures on a triangle and rests there for 0.5 ms after the 100 us recoveries and 0.25 ms after the 1 ms ones, and the rows count releases up to the end of each rest. The plateau rows power up in 10 us to 20 mV below the falling threshold that the deck measures and count releases over 1 ms, and dip_recovery does the same after a dip to 0.3 V, 20 mV below the rising threshold. The stability row adds 8.3 mV of seeded supply noise, five times the comparator input noise referred to the supply at its largest corner (benches/input_noise.sp), and counts the edges of cmp inside a 0.3/0.7 band and of okraw and rst_n at vdd/2. output_ripple runs a 0.2 V/ms triangle from 1.07 V through both thresholds to 0.95 V and back with 30 mV peak to peak of 200 kHz ripple on the supply, and counts rst_n edges beyond one assert and one release. hold_release_margin powers up in 10 us, 100 us, 1 ms and 10 ms and takes the falling threshold of the same deck less the highest supply at which the low-supply hold lets go. hysteresis_after_deep_triangle follows the trip bench's triangle with one down to 0.7 V. reference_kick is the largest move of vref in the detect deck, from the step to 60 us after it. It is 10.65 mV at ss_cold, 7.89 mV at tt and 5.52 mV at ff_hot.
 
-The detect deck steps from the corner's own supply, so fast_detection at ss_cold, 6.07 us, is a step from 1.14 V. It comes from the grouped divider, which counts each rhigh strip's body capacitance to the substrate twice (`tools/group_strings.py`), so its tap follows a fast step more slowly than drawn: from 1.14 V the same deck gives 2.81 us with Magic's divider as written and 2.13 us with its schematic (`doc/failures.md`, Extracted divider slowed every deck). From 1.2 V, as the specification states the step, the grouped divider gives 7.44 us at ss_cold, 4.63 us at tt and 2.83 us at ff_hot (`signoff sim` on commit b0b512f, whose netlists are those of the CI run, with `--at vdd=1.2`).
+The detect deck steps from the corner's own supply, so fast_detection at ss_cold, 6.07 us, is a step from 1.14 V. It comes from the grouped divider, which counts each rhigh strip's body capacitance to the substrate twice (`tools/group_strings.py`), so its tap follows a fast step more slowly than drawn: from 1.14 V the same deck gives 2.81 us with Magic's divider as written and 2.13 us with its schematic (`doc/failures.md`, Extracted divider slowed every deck). The datasheet gives the step from 1.2 V, as the specification states it.
 
-line_sensitivity is the worst of tt, ss_cold and ff_hot. The reference's line sensitivity rises toward 0 C, and ff at 0 C, which neither the sign-off corners nor the crossings run, gives 5121 ppm/V (`signoff sim` of ref_line on commit b0b512f at `--corner ff_hot --at temp=0`), still within 10000 ppm/V. The datasheet gives ref_line at every process corner and temperature.
+line_sensitivity is the worst of tt, ss_cold and ff_hot. The reference's line sensitivity is higher at 0 C, and the datasheet gives ref_line at tt, ss and ff, each at 0, 27 and 70 C, with ff at 0 C the highest.
 
 Over 0 to 70 C the threshold moves by 12.3 mV at ss_cold, 4.8 mV at tt and 4.2 mV at ff_hot (the run above), because the junction leg cancels the reference's PTAT slope. `doc/reference.md` gives the formula and the plot of the reference and divider at DC, `doc/vfall_temp.png`.
 
